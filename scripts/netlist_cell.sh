@@ -19,8 +19,8 @@ C {$root/cells/$cell.sym} 0 0 0 0 {name=xwrap}
 SCH
 rm -f "$work/wrap.spice"
 # xschem's exit code is not its verdict here (it returns 10 after a good netlist), so the netlist is checked instead.
-(cd "$work" && xschem -n -s -q -x --tcl 'set undo_type memory' \
-    --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" -o "$work" -N wrap.spice wrap.sch) > "$work/xschem.log" 2>&1 || true
+(cd "$work" && PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory' \
+    --rcfile "$root/cells/xschemrc" -o "$work" -N wrap.spice wrap.sch) > "$work/xschem.log" 2>&1 || true
 test -s "$work/wrap.spice" || { echo "xschem wrote no netlist for $cell" >&2; cat "$work/xschem.log" >&2; exit 1; }
 grep -q "^\.subckt $cell " "$work/wrap.spice" || { echo "no .subckt $cell in the netlist" >&2; exit 1; }
 {

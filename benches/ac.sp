@@ -1,0 +1,32 @@
+* aaf ac: cut-off and attenuation at twice the cut-off, each band
+
+.include netlist/aaf_top.spice
+.include benches/fixture.spice
+
+xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
+
+.control
+set num_threads=1
+let logic_high = @vvddd[dc]
+
+* bw 0 selects 7.5 MHz, 1 selects 8.0, 2 selects 8.5
+alter vbw1 dc = 0
+alter vbw0 dc = 0
+op
+print v(xdut.vt) v(vcm)
+ac dec 100 100k 40meg
+wrdata ac_7p5.txt vdb(outp,outn)
+
+alter vbw0 dc = $&logic_high
+op
+ac dec 100 100k 40meg
+wrdata ac_8p0.txt vdb(outp,outn)
+
+alter vbw1 dc = $&logic_high
+alter vbw0 dc = 0
+op
+ac dec 100 100k 40meg
+wrdata ac_8p5.txt vdb(outp,outn)
+.endc
+
+.end

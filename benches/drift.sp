@@ -1,0 +1,34 @@
+* aaf drift: cut-off of each band at -40, 27 and 85 C
+
+.include netlist/aaf_top.spice
+.include benches/fixture.spice
+
+xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
+
+.control
+set num_threads=1
+let logic_high = @vvddd[dc]
+
+foreach temperature -40 27 85
+  option temp=$temperature
+
+  alter vbw1 dc = 0
+  alter vbw0 dc = 0
+  op
+  ac dec 100 100k 40meg
+  wrdata drift_7p5_$temperature.txt vdb(outp,outn)
+
+  alter vbw0 dc = $&logic_high
+  op
+  ac dec 100 100k 40meg
+  wrdata drift_8p0_$temperature.txt vdb(outp,outn)
+
+  alter vbw1 dc = $&logic_high
+  alter vbw0 dc = 0
+  op
+  ac dec 100 100k 40meg
+  wrdata drift_8p5_$temperature.txt vdb(outp,outn)
+end
+.endc
+
+.end

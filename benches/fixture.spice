@@ -1,0 +1,27 @@
+* aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, 1 pF and 10 pF loads
+
+.param sig_amp=0 sig_freq=2meg cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0 supply_start=1 ramp=10u
+
+* supplies: a ramp from supply_start of the final value, for the start-up bench
+vvdd vdd 0 dc {vdd} pwl(0 {vdd*supply_start} {ramp} {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 {vddd*supply_start} {ramp} {vddd})
+
+* input: the mixer ahead sits at vcm, the source's own impedance is 500 ohm a side
+ecm cm0 0 vcm 0 1
+vcmstep cm cm0 dc 0 pwl(0 0 {cm_delay} 0 {cm_delay+1n} {cm_step})
+vsigp sp cm dc 0 ac 0.5 sin(0 {sig_amp} {sig_freq})
+vsign sn cm dc 0 ac -0.5 sin(0 {-sig_amp} {sig_freq})
+rsp sp inp 500
+rsn sn inn 500
+
+* next stage: 1 pF a side, tester: 10 pF
+xloadp outp 0 cap_cmim w=25.8u l=25.8u m=1
+xloadn outn 0 cap_cmim w=25.8u l=25.8u m=1
+xloadt tout 0 cap_cmim w=81.6u l=81.6u m=1
+
+* logic pins, 1 ns edges; normal mode holds rst_n low so the operating point is defined
+vbw1 bw1 0 dc {bw1_level}
+vbw0 bw0 0 dc {bw0_level}
+vtest test 0 dc 0
+vclk clk 0 dc 0
+vrst rst_n 0 dc 0

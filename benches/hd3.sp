@@ -1,0 +1,24 @@
+* aaf hd3: third harmonic of a 2 MHz, 200 mVpp differential input with 8.5 MHz selected, and supply power
+
+.include netlist/aaf_top.spice
+.include benches/fixture.spice
+
+xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
+
+.param sig_amp=0.05 bw1_level={vddd}
+
+* settle for 1 us, then transform 4 periods of 2 MHz
+.tran 2n 3u
+
+.meas tran idd avg i(vvdd) from=1u to=3u
+.meas tran iddd avg i(vvddd) from=1u to=3u
+
+.control
+set num_threads=1
+run
+let power_mw = -(idd*@vvdd[dc] + iddd*@vvddd[dc])*1000
+print power_mw
+wrdata hd3_out.txt v(outp)-v(outn)
+.endc
+
+.end

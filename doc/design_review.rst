@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest
+run. Every fault that could be shown with a failing case is listed here with its fix and with the
+run that covers it. A second review of the plan added cases 6 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Untrimmed cut-off at the corners. With R_B of plain rppd and MIM node capacitors, the RC
+       product spreads 1.525 to 1 between slow at 85 C and fast at -40 C, against the 1.5 to 1
+       that 20% allows. No centring passes.
+     - high
+     - A quarter of each node's capacitance is sg13_hv PMOS gate capacitance in strong inversion,
+       whose oxide corner moves against the MIM. R_B and R_ref are short rppd segments whose
+       contact heads, with a negative tempco and no sheet corner, carry about 15% of the value,
+       with an rsil share to trim the tempco. The typical is centred about 1.5% low.
+     - rows fc_typ and fc over the whole grid; the crossings target (slow transistors with fast
+       passives and the reverse, at -40 and 85 C), which records its results
+   * - 2
+     - Current and rail at 85 C. The loop holds gm while beta falls, so the current rises about
+       1.35 times. The first budget went over 23 mW at tt, 3.6 V and 85 C, and a pass device sized
+       for 6 mA capped vt below the 2.6 V that ss transistors with fast passives need when hot.
+     - high
+     - G is 0.4 mS at a lower overdrive, every current is budgeted at 85 C, and the pass device
+       delivers 10 mA with 0.3 V drop at ss and 85 C.
+     - row power over the grid; the ac bench prints vt; the crossings target records vt and the
+       pass device's drop
+   * - 3
+     - Test-mode ratio against output conductance. The oscillator's negative-resistance cell
+       cancels the resonator's loss, so the oscillation ignores the nodes' output conductance while
+       the cut-off does not. Its change from the typical corner appears in full as test-mode error.
+     - medium
+     - The term is in the budget and is held below 0.6% of G by 1 um channels and by inverters 4
+       and 5 of each unit, which are 2% wider to cancel the output conductance at typical.
+     - rows testmode over the grid
+   * - 4
+     - CI time. 900 devices with the logic at transistor level and the locked grid took the first
+       plan's benches to 25 to 50 minutes on 8 cores.
+     - medium
+     - Short transients: 1 us of settling and 4 periods for HD3, the sequencer clocked only to its
+       run state, 8 counted periods, 20 ns steps after the supply ramp.
+     - .ci/run prints its elapsed time
+   * - 5
+     - Start-up figure. At fast and 3.6 V the rail settles before the 10 us ramp ends, so a time
+       counted from the end of the ramp comes out at zero or below.
+     - medium
+     - rail_settle_us counts from the start of the ramp.
+     - row startup; a known-answer test of the settling measurement with a rail that settles
+       before the ramp ends
+   * - 6
+     - The sequencer is cleared only through its clock. Enter test mode, stop the clock, lower
+       test: n2 and x5 stay shorted and the filter passes no signal. A power-up with test low and
+       no clock can do the same.
+     - high
+     - The sequencer and its synchroniser are cleared asynchronously while rst_n or test is low,
+       and only the release is synchronised.
+     - the logic bench (not built yet, listed as pending) with test lowered while the clock is
+       stopped and a power-up with no clock
+   * - 7
+     - The oscillator row passes on a dying kick. With 1% of G too little negative conductance the
+       kick decays with a 7 us time constant and still reads above 50 mV three microseconds later.
+     - high
+     - The kick is small and current-limited, below the steady amplitude, and the tm bench
+       reports zero amplitude unless the oscillation grows from it. The frequency is taken at the
+       steady amplitude.
+     - row osc_start and rows testmode
+   * - 8
+     - The start-up row passes when the bias never starts: the rail then sits flat at a wrong
+       level soon after the ramp, and a settling time to its own final value is short.
+     - high
+     - The final value is the operating point's vt, checked by an ac run at the same corner, and
+       the bench fails when the ramped rail does not end within 1% of it.
+     - row startup
+   * - 9
+     - The common-mode row cannot see the common-mode loops. An input common-mode step reaches the
+       output attenuated by more than 70 dB, so the output always reads settled.
+     - medium
+     - The cmstep bench also steps a common-mode current into every state node, and reports the
+       slowest of all nodes to settle within 1 mV.
+     - row cm_settle
+   * - 10
+     - A load below 1 pF shifts the cut-off by up to 1.6% at 8.5 MHz, and the test mode does not
+       follow, because the resonator does not contain C6.
+     - medium
+     - The output load is specified as 1 pF per side, to which the integrator pads a smaller load
+       (datasheet). The ac and tm runs at both ends of a load tolerance are not built yet and are
+       listed as pending.
+     - pending (load tolerance runs)
+
+The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
+and 85 C, and the low supply) are a make target, ``make crossings``. Its results are recorded
+with the next piece of work and are not part of CI.

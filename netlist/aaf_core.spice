@@ -1,0 +1,39 @@
+* aaf_core: sixth-order Butterworth ladder, Rs L1 C2 L3 C4 L5 C6 RL, as Nauta units
+* Per side, grounded equivalent, at 8.5 MHz with G = 0.4 mS: x1 3.88 pF, n2 10.59, x3 14.47,
+* n4 14.47, x5 10.59, n6 3.88 (n6 includes the 1 pF output load). Capbank sizes are the node
+* value less the units' own capacitance (unit output 172 fF, input 71 fF, resistor unit 150 fF
+* per side at tt, from the ota capacitance run) and less the 25% PMOS gate share.
+
+.subckt aaf_core inp inn outp outn n4p n4n sa sb iso isob vt vdd vss
+
+* input, 2G for 0 dB passband gain
+xin1 inn inp x1p x1n vt vss ota
+xin2 inn inp x1p x1n vt vss ota
+
+* source resistor Rs
+xrs x1p x1n x1p x1n vt vss ota
+
+* L1 to C2 coupling
+xn2x1 n2p n2n x1p x1n vt vss ota
+xx1n2 x1n x1p n2p n2n vt vss ota
+
+* L3 between n2 and n4, L5 between n4 and n6
+xl3 n2p n2n n4p n4n x3p x3n vt vss gyrator
+xl5 n4p n4n outp outn x5p x5n vt vss gyrator
+
+* load resistor RL
+xrl outp outn outp outn vt vss ota
+
+* test-mode isolation: n2 and x5 shorted leave L3 with C4 as the resonator
+xiso2 n2p n2n iso isob vss isosw
+xiso5 x5p x5n iso isob vss isosw
+
+* node capacitors
+xc1 x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+xc2 n2p n2n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc3 x3p x3n sa sb vdd vss capbank wbase=41.4u lbase=41.4u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc4 n4p n4n sa sb vdd vss capbank wbase=41.3u lbase=41.3u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc5 x5p x5n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc6 outp outn sa sb vdd vss capbank wbase=15.6u lbase=15.6u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+
+.ends aaf_core

@@ -1,0 +1,36 @@
+* aaf_top: the filter with its tuning loop, test-mode oscillator and control logic
+
+.include aaf_core.spice
+.include ../build/ctrl/aaf_ctrl.spice
+
+* tuning loop: bias, common-mode reference, replica and amplifier
+.subckt aaf_tune vdd vss vt vcm nb pb gate
+xbias vdd vss nb pb bias
+xvcm vt vcm vss vcmref
+xrep vt vcm nb ep en vss replica
+xamp vdd vss ep en gate pb tuneamp
+.ends aaf_tune
+
+* everything the loop drives: pass device, ladder, logic, level shifters, test mode
+.subckt aaf_body vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate
+xpass vdd gate vt vss pass
+
+xctrl clk rst_n bw1 bw0 test sel_a sel_b iso neg_en kick osc_en vddd vss aaf_ctrl
+
+xls_a sel_a sa sab vddd vdd vss lvlshift
+xls_b sel_b sb sbb vddd vdd vss lvlshift
+xls_iso iso iso_h iso_hb vddd vdd vss lvlshift
+xls_neg neg_en neg_h neg_hb vddd vdd vss lvlshift
+xls_kick kick kick_h kick_hb vddd vdd vss lvlshift
+xls_osc osc_en osc_h osc_hb vddd vdd vss lvlshift
+
+xcore inp inn outp outn n4p n4n sa sb iso_h iso_hb vt vdd vss aaf_core
+
+xneg n4p n4n neg_h neg_hb vt vdd vss nb kick_h negr
+xbuf n4p n4n osc_h vt vdd tout vss testbuf
+.ends aaf_body
+
+.subckt aaf_top vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout
+xtune vdd vss vt vcm nb pb gate aaf_tune
+xbody vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aaf_body
+.ends aaf_top
