@@ -4,7 +4,7 @@
 * value less the units' own capacitance (unit output 172 fF, input 71 fF, resistor unit 150 fF
 * per side at tt, from the ota capacitance run) and less the 25% PMOS gate share.
 
-.subckt aaf_core inp inn outp outn n4p n4n sa sb iso isob vt vdd vss
+.subckt aaf_core inp inn outp outn n4p n4n sa sb iso vt vdd vss
 
 * input, 2G for 0 dB passband gain
 xin1 inn inp x1p x1n vt vss ota
@@ -25,8 +25,8 @@ xl5 n4p n4n outp outn x5p x5n vt vss gyrator
 xrl outp outn outp outn vt vss ota
 
 * test-mode isolation: n2 and x5 shorted leave L3 with C4 as the resonator
-xiso2 n2p n2n iso isob vss isosw
-xiso5 x5p x5n iso isob vss isosw
+xiso2 n2p n2n iso vss isosw
+xiso5 x5p x5n iso vss isosw
 
 * node capacitors
 xc1 x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u

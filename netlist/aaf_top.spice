@@ -24,9 +24,9 @@ xls_neg neg_en neg_h neg_hb vddd vdd vss lvlshift
 xls_kick kick kick_h kick_hb vddd vdd vss lvlshift
 xls_osc osc_en osc_h osc_hb vddd vdd vss lvlshift
 
-xcore inp inn outp outn n4p n4n sa sb iso_h iso_hb vt vdd vss aaf_core
+xcore inp inn outp outn n4p n4n sa sb iso_h vt vdd vss aaf_core
 
-xneg n4p n4n neg_h neg_hb vt vdd vss nb kick_h negr
+xneg n4p n4n neg_h neg_hb kick_h nb vt vss negr
 xbuf n4p n4n osc_h vt vdd tout vss testbuf
 .ends aaf_body
 

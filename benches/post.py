@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Figures of the aaf benches, from the files that their decks write into the run folder."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aafmeas import MeasurementError, attenuation, cutoff, hd3_dbc, oscillation, read_wrdata, settle_time  # noqa: E402
+from aafmeas.testmode import TEST_RATIO  # noqa: E402
+
+BANDS = {"7p5": 7.5e6, "8p0": 8.0e6, "8p5": 8.5e6}
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def failed(name, value, reason):
+    print(f"{name} not measured: {str(reason).replace('=', ':')}")
+    print(f"{name} = {value:.6g}")
+
+
+def response(name):
+    table = read_wrdata(RUN / name)
+    return table.scale, table.column(1)
+
+
+def logged(name):
+    """A scalar that the deck printed into its own log."""
+    text = (RUN / "run.log").read_text(errors="replace")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise MeasurementError(f"run.log has no line '{name} = ...'")
+    return float(found[-1])
+
+
+# Benches
+
+def ac():
+    for band, nominal in BANDS.items():
+        try:
+            freq, level = response(f"ac_{band}.txt")
+            found = cutoff(freq, level)
+            stop = attenuation(freq, level, 2 * found)
+        except (MeasurementError, OSError) as error:
+            failed(f"fc_err_{band}_pct", -100, error)
+            failed(f"atten_2fc_{band}_db", 0, error)
+            continue
+        figure(f"fc_err_{band}_pct", 100 * (found / nominal - 1))
+        figure(f"atten_2fc_{band}_db", stop)
+
+
+def drift():
+    for band in BANDS:
+        try:
+            found = {temp: cutoff(*response(f"drift_{band}_{temp}.txt")) for temp in ("-40", "27", "85")}
+        except (MeasurementError, OSError) as error:
+            failed(f"drift_{band}_pct", 100, error)
+            continue
+        figure(f"drift_{band}_pct", 100 * (max(found.values()) - min(found.values())) / found["27"])
+
+
+def hd3():
+    try:
+        table = read_wrdata(RUN / "hd3_out.txt")
+        figure("hd3_dbc", hd3_dbc(table.scale, table.column(1), 2e6, 4))
+    except (MeasurementError, OSError) as error:
+        failed("hd3_dbc", 0, error)
+
+
+def startup():
+    # The final value is the operating point's, and that point must filter near its cut-off.
+    try:
+        operating = logged("vt_operating")
+        found = cutoff(*response("startup_ac.txt"))
+        if abs(found / BANDS["8p5"] - 1) > 0.2:
+            raise MeasurementError(f"the operating point filters at {found / 1e6:.3f} MHz, not near 8.5 MHz")
+        table = read_wrdata(RUN / "startup_vt.txt")
+        time, rail = table.scale, table.column(1)
+        if abs(rail[-1] / operating - 1) > 0.01:
+            raise MeasurementError(f"the rail ends at {rail[-1]:.4f} V, not within 1% of {operating:.4f} V")
+        figure("rail_settle_us", settle_time(time, rail, 0.0, 0.01, final=operating) * 1e6)
+    except (MeasurementError, OSError) as error:
+        failed("rail_settle_us", 1e6, error)
+
+
+def cmstep():
+    # slowest node to settle within 1 mV of its own final common mode, from the step
+    try:
+        table = read_wrdata(RUN / "cmstep_nodes.txt")
+        times = [settle_time(table.scale, table.column(column), 1e-6, 1e-3, absolute=True)
+                 for column in range(1, table.data.shape[1], 2)]
+        figure("cm_settle_ns", max(times) * 1e9)
+    except (MeasurementError, OSError) as error:
+        failed("cm_settle_ns", 1e6, error)
+
+
+def tm():
+    amplitudes = []
+    for band in BANDS:
+        try:
+            found = cutoff(*response(f"tm_ac_{band}.txt"))
+            table = read_wrdata(RUN / f"tm_osc_{band}.txt")
+            time, swing, tout = table.scale, table.column(1), table.column(3)
+            end = time[-1]
+
+            # the oscillation must grow from the kick to its own level
+            early = time <= 1.5e-6
+            late = time >= end - 1e-6
+            start_peak = max(abs(swing[early & (time >= 0.6e-6)]))
+            steady_peak = max(abs(swing[late]))
+            amplitudes.append(steady_peak if steady_peak > 1.2 * start_peak else 0.0)
+
+            counted = oscillation(time, tout, 2e-6)
+            figure(f"f_osc_{band}_mhz", counted.frequency / 1e6)
+            figure(f"tm_err_{band}_pct", 100 * (counted.frequency * TEST_RATIO / found - 1))
+        except (MeasurementError, OSError, ValueError) as error:
+            failed(f"tm_err_{band}_pct", 100, error)
+            amplitudes.append(0.0)
+    figure("osc_amp_mv", min(amplitudes) * 1e3)
+
+
+if __name__ == "__main__":
+    benches = {"ac": ac, "drift": drift, "hd3": hd3, "startup": startup, "cmstep": cmstep, "tm": tm}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: post.py {'|'.join(benches)}")
+    benches[sys.argv[1]]()
