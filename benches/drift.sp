@@ -5,6 +5,9 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
+* The loop's operating point has no Newton path from zero at -40 C, so it gets a starting guess.
+.nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
+
 .control
 set num_threads=1
 let logic_high = @vvddd[dc]

@@ -1,6 +1,7 @@
 * aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, 1 pF and 10 pF loads
 
 .param sig_amp=0 sig_freq=2meg cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0 supply_start=1 ramp=10u
++ test_level=0 test_delay=20n rst_level=0 rst_delay=10n clk_level=0 clk_delay=50n clk_cycles=1
 
 * supplies: a ramp from supply_start of the final value, for the start-up bench
 vvdd vdd 0 dc {vdd} pwl(0 {vdd*supply_start} {ramp} {vdd})
@@ -22,6 +23,6 @@ xloadt tout 0 cap_cmim w=81.6u l=81.6u m=1
 * logic pins, 1 ns edges; normal mode holds rst_n low so the operating point is defined
 vbw1 bw1 0 dc {bw1_level}
 vbw0 bw0 0 dc {bw0_level}
-vtest test 0 dc 0
-vclk clk 0 dc 0
-vrst rst_n 0 dc 0
+vtest test 0 dc 0 pwl(0 0 {test_delay} 0 {test_delay+1n} {test_level})
+vclk clk 0 dc 0 pulse(0 {clk_level} {clk_delay} 1n 1n 24n 50n {clk_cycles})
+vrst rst_n 0 dc 0 pwl(0 0 {rst_delay} 0 {rst_delay+1n} {rst_level})

@@ -5,17 +5,19 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
+* The loop's operating point has no Newton path from zero at -40 C, so it gets a starting guess.
+.nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
+
 .param sig_amp=0.05 bw1_level={vddd}
 
 * settle for 1 us, then transform 4 periods of 2 MHz
 .tran 2n 3u
 
-.meas tran idd avg i(vvdd) from=1u to=3u
-.meas tran iddd avg i(vvddd) from=1u to=3u
-
 .control
 set num_threads=1
 run
+meas tran idd avg i(vvdd) from=1u to=3u
+meas tran iddd avg i(vvddd) from=1u to=3u
 let power_mw = -(idd*@vvdd[dc] + iddd*@vvddd[dc])*1000
 print power_mw
 wrdata hd3_out.txt v(outp)-v(outn)

@@ -3,13 +3,15 @@
 .include netlist/aaf_top.spice
 .include benches/fixture.spice
 
-* The loop is opened between the tuning half and the body it drives. The 1 GH choke closes
-* it at DC only, and the 1 GF capacitor injects the test signal; both are bench parts.
+* The loop is opened at the amplifier output by a series source, which leaves the operating
+* point as it is. The pass device's gate is far higher in impedance than the amplifier's output
+* up to well past the unity-gain frequency, so -v(amp)/v(gate) is the loop gain.
 xtune vdd 0 vt vcm nb pb amp aaf_tune
-lbreak amp gate 1g
-cinject gate inject 1g
-vinject inject 0 dc 0 ac 1
+vinject gate amp dc 0 ac 1
 xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aaf_body
+
+* The loop's operating point has no Newton path from zero at -40 C, so it gets a starting guess.
+.nodeset v(vt)=2.0 v(gate)={vdd-1} v(xtune.xamp.x)=0.9
 
 .control
 set num_threads=1
