@@ -272,3 +272,20 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1820 0 0 {name=CW5 model=cparasitic C=20f spice
 C {lab_pin.sym} 1000 1790 0 0 {name=l169 lab=out}
 C {lab_pin.sym} 1000 1850 0 0 {name=l170 lab=vss}
 T {wire load: input stubs from n4, shifter cross wiring, driver output to the pad ring} -40 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2050 0 0 {name=MNZ1A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2020 0 0 {name=lz1 lab=a1}
+C {lab_pin.sym} 1480 2050 0 0 {name=lz2 lab=enb}
+C {lab_pin.sym} 1520 2080 0 0 {name=lz3 lab=vss}
+C {lab_pin.sym} 1520 2050 0 0 {name=lz4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2050 0 0 {name=MNZ1B l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2020 0 0 {name=lz5 lab=b1}
+C {lab_pin.sym} 1680 2050 0 0 {name=lz6 lab=enb}
+C {lab_pin.sym} 1720 2080 0 0 {name=lz7 lab=vss}
+C {lab_pin.sym} 1720 2050 0 0 {name=lz8 lab=vss}
+T {park the first stages low when off} 1460 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2050 0 0 {name=MNZY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 2020 0 0 {name=lz9 lab=yb}
+C {lab_pin.sym} 1880 2050 0 0 {name=lz10 lab=enb}
+C {lab_pin.sym} 1920 2080 0 0 {name=lz11 lab=vss}
+C {lab_pin.sym} 1920 2050 0 0 {name=lz12 lab=vss}
+T {sets the shifter latch when off: with both pull-downs off it would float} 1860 2100 0 0 0.2 0.2 {}
