@@ -1,5 +1,7 @@
 """Constant that turns the test-mode frequency into the cut-off."""
 
-# fc / f_osc. This is the ideal ladder's g3 = 1.9319, since L3 with C4 rings at fc/1.9319.
-# The product uses the ratio measured once on the typical schematic at 8.0 MHz in its place.
-TEST_RATIO = 1.9319
+# fc / f_osc, measured once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C: fc from the
+# tm bench's .ac, f_osc counted on tout) and then fixed for the product. The ideal ladder gives
+# g3 = 1.9319; the difference comes from the nodes' residual loss and parasitics, which the
+# oscillator and the filter see differently.
+TEST_RATIO = 1.9430

@@ -1,11 +1,11 @@
 * aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, 1 pF and 10 pF loads
 
-.param sig_amp=0 sig_freq=2meg cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0 supply_start=1 ramp=10u
+.param sig_amp=0 sig_freq=2meg cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0
 + test_level=0 test_delay=20n rst_level=0 rst_delay=10n clk_level=0 clk_delay=50n clk_cycles=1
 
-* supplies: a ramp from supply_start of the final value, for the start-up bench
-vvdd vdd 0 dc {vdd} pwl(0 {vdd*supply_start} {ramp} {vdd})
-vvddd vddd 0 dc {vddd} pwl(0 {vddd*supply_start} {ramp} {vddd})
+* supplies, flat unless the start-up bench ramps them
+vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 {vddd} 1 {vddd})
 
 * input: the mixer ahead sits at vcm, the source's own impedance is 500 ohm a side
 ecm cm0 0 vcm 0 1

@@ -106,14 +106,17 @@ def tm():
         try:
             found = cutoff(*response(f"tm_ac_{band}.txt"))
             table = read_wrdata(RUN / f"tm_osc_{band}.txt")
-            time, swing, tout = table.scale, table.column(1), table.column(3)
+            time, swing, tout, kick = table.scale, table.column(1), table.column(3), table.column(5)
             end = time[-1]
 
-            # the oscillation must grow from the kick to its own level
-            early = time <= 1.5e-6
-            late = time >= end - 1e-6
-            start_peak = max(abs(swing[early & (time >= 0.6e-6)]))
-            steady_peak = max(abs(swing[late]))
+            # The oscillation must grow from the kick to its own level: the peak in the quarter
+            # microsecond after the kick ends against the peak in the last microsecond.
+            kicked = time[kick > 0.5 * kick.max()]
+            if kick.max() < 1.0 or len(kicked) == 0:
+                raise MeasurementError("the kick never came")
+            after = (time >= kicked[-1]) & (time <= kicked[-1] + 0.25e-6)
+            start_peak = max(abs(swing[after]))
+            steady_peak = max(abs(swing[time >= end - 1e-6]))
             amplitudes.append(steady_peak if steady_peak > 1.2 * start_peak else 0.0)
 
             counted = oscillation(time, tout, 2e-6)

@@ -5,7 +5,7 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
-* The loop's operating point has no Newton path from zero at -40 C, so it gets a starting guess.
+* starting guess for the tuning loop's operating point
 .nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
 
 * rst_n and test rise, and the 20 MHz clock runs only until the sequencer reaches its run state
@@ -21,14 +21,14 @@ op
 ac dec 100 100k 40meg
 wrdata tm_ac_7p5.txt vdb(outp,outn)
 tran 5n 4u
-wrdata tm_osc_7p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout)
+wrdata tm_osc_7p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 
 alter vbw0 dc = $&logic_high
 op
 ac dec 100 100k 40meg
 wrdata tm_ac_8p0.txt vdb(outp,outn)
 tran 5n 4u
-wrdata tm_osc_8p0.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout)
+wrdata tm_osc_8p0.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 
 alter vbw1 dc = $&logic_high
 alter vbw0 dc = 0
@@ -36,7 +36,7 @@ op
 ac dec 100 100k 40meg
 wrdata tm_ac_8p5.txt vdb(outp,outn)
 tran 5n 4u
-wrdata tm_osc_8p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout)
+wrdata tm_osc_8p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 .endc
 
 .end
