@@ -9,7 +9,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all netlists cells typical test pytest signoff clean
+.PHONY: all deps netlists cells typical test pytest signoff crossings clean
 
 all: typical
 
@@ -25,13 +25,29 @@ build/cells/gyrator.spice: cells/ota.sch
 
 -include mk/ctrl.mk
 
-typical: netlists
+# Python packages that the measurement code and its tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+# each bench once at tt, 3.3 V, 27 C, then the table of what they print
+typical: deps netlists
 	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/aaf.toml $$bench --corner tt || exit 1; \
+	  echo "== $$bench at tt, 3.3 V, 27 C"; \
+	  signoff sim signoff/aaf.toml $$bench --corner tt --at temp=27 --at vdd=3.3 --samples 0 > build/typical_$$bench.log 2>&1 \
+	    || { tail -n 20 build/typical_$$bench.log; exit 1; }; \
+	  grep -h "^$$bench tt" build/typical_$$bench.log; \
+	done
+	@cat build/signoff/aaf.sim.*/spec/table.md | awk 'NR == 1 || NR == 2 || !/^\| Row|^\|---/'
+
+# slow transistors with fast passives and the reverse, recorded in doc/crossings.md
+crossings: deps netlists
+	@for corner in ss_fast_passives ff_slow_passives; do \
+	  for bench in ac startup stab; do \
+	    signoff sim crossings/aaf-crossings.toml $$bench --corner $$corner --samples 0; \
+	  done; \
 	done
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -58,7 +58,7 @@ def ac():
 def drift():
     for band in BANDS:
         try:
-            found = {temp: cutoff(*response(f"drift_{band}_{temp}.txt")) for temp in ("-40", "27", "85")}
+            found = {temp: cutoff(*response(f"drift_{band}_t{temp}")) for temp in ("-40", "27", "85")}
         except (MeasurementError, OSError) as error:
             failed(f"drift_{band}_pct", 100, error)
             continue
