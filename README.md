@@ -31,11 +31,29 @@ tout.
 
 ## Results
 
-Figures from the schematic (every analog block at transistor level, the control logic as its
-synthesised standard-cell netlist at transistor level), from `signoff sim` runs of this revision.
-The whole-grid figures are in the CI log of `signoff run signoff/aaf.toml`.
+Every figure comes from the schematic (every analog block at transistor level with estimated wire
+loads, the control logic as its synthesised standard-cell netlist at transistor level), none from
+an extracted layout or the model. They were made by one `signoff run signoff/aaf.toml` of this
+revision over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at
+27 C), except the drift, which comes from `signoff sim signoff/aaf.toml drift --corner tt --at
+vdd=3.3` after a fix to that bench's file names. The same figures are in the CI log of every landing.
 
-RESULTS_TABLE
+| figure | limit | result | worst case |
+|---|---|---|---|
+| cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -0.42 to +0.02% | tt, 85 C, 3.6 V |
+| cut-off error at every corner | within 20% | -13.8 to +16.4% | slow at 85 C (low), fast at 85 C (high) |
+| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.25 to 0.27% (3.3 V, `signoff sim ... drift`) | 7.5 MHz |
+| attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.4 dB | slow, 85 C |
+| HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -59.4 to -52.7 dBc | slow, -40 C, 3.0 V |
+| HD3 with mismatch, 5 fixed seeds a corner | at most -40 dBc | -59.5 to -52.2 dBc | slow |
+| test-mode error, f_osc times 1.9430 against the measured cut-off | within 3% | +0.03 to +0.42% on 11 of 12 corner points | slow, -40 C; the fast, -40 C, 3.0 V run stops (pending) |
+| test-mode amplitude, grown from the kick | at least 50 mV | 257 to 315 mV on 11 of 12 points | slow, -40 C, 3.0 V |
+| integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 125 to 153 uVrms | slow, 85 C |
+| power, both supplies, typical process | at most 23 mW | 9.0 to 17.5 mW | 85 C, 3.6 V |
+| tuning rail settled within 1%, from the start of a 10 us ramp | at most 50 us | 10.1 to 10.9 us | slow, 85 C |
+| tuning-loop phase margin, filter as load | at least 45 deg | 83.5 to 86.9 deg | fast, -40 C |
+| common-mode settling to 1 mV, slowest state node | at most 500 ns | 159 to 426 ns | slow, 85 C |
+| model, logic bench, logic flow rows | | not built yet (pending) | |
 
 ## Use
 

@@ -55,10 +55,39 @@ loads, and the control logic as its synthesised netlist of the kit's standard ce
 level. None comes from an extracted layout or from the model, which are not built yet. Each figure
 names the run that made it.
 
-CHARACTERISTICS_TABLE
+Figures are the least and greatest over the run's grid: tt, slow (ss, wcs passives) and fast (ff,
+bcs passives) at 3.0 and 3.6 V and at -40 and 85 C, tt also at 27 C, as `signoff run
+signoff/aaf.toml` of this revision printed them.
+
+| parameter | condition | min | max | limit |
+|---|---|---|---|---|
+| cut-off error, 7.5 MHz | tt, all supplies and temperatures | -0.42% | -0.04% | within 6% |
+| cut-off error, 8.0 MHz | tt | -0.37% | +0.01% | within 6% |
+| cut-off error, 8.5 MHz | tt | -0.39% | +0.02% | within 6% |
+| cut-off error, every band | every corner | -13.8% | +16.4% | within 20% |
+| cut-off drift, -40 to 85 C | tt, 3.3 V (`signoff sim`, drift bench) | 0.25% | 0.27% | at most 5% |
+| attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.4 dB | at least 30 dB |
+| passband gain | tt, 27 C | | about -0.3 dB | |
+| HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -59.4 dBc | -52.7 dBc | at most -40 dBc |
+| HD3 with mismatch, 5 fixed seeds | tt, slow, fast | -59.5 dBc | -52.2 dBc | at most -40 dBc |
+| output noise, 10 Hz to 8 MHz | 27 and 85 C, every corner | 125 uVrms | 153 uVrms | at most 400 uVrms |
+| power, vdd and vddd | tt | 9.0 mW | 17.5 mW | at most 23 mW |
+| tuning rail settled to 1% after a 10 us supply ramp | every corner | 10.1 us | 10.9 us | at most 50 us |
+| tuning-loop phase margin | every corner | 83.5 deg | 86.9 deg | at least 45 deg |
+| common-mode settling to 1 mV, slowest state node | every corner | 159 ns | 426 ns | at most 500 ns |
+| test-mode error (f_osc x 1.9430 against fc) | every corner | +0.03% | +0.42% | within 3% |
+| test-mode amplitude, differential peak | every corner | 257 mV | 315 mV | at least 50 mV |
+
+The test-mode figures come from a run with gear integration, in which the point at fast, -40 C,
+3.0 V stopped; that bench now integrates with the trapezoidal rule (see the failure notes).
 
 ![Frequency response of the three bands](response.png)
 
+The plot is written by `scripts/plot_response.py` from the ac run at tt, 3.0 V, 27 C of the same sign-off run.
+
 ## Not yet covered
 
-PENDING_SUMMARY
+The Verilog-A model and its comparison with the transistors, the logic's own testbench and its
+OpenROAD flow, the drawn and extracted gyrator, the four planted faults and runs at both ends of an
+output-load tolerance are not built yet. They stand in `signoff/pending` with their reasons. The
+crossings of transistor and passive corners (`make crossings`) have not been run yet.
