@@ -13,10 +13,6 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
 .control
 set num_threads=1
-
-* Trapezoidal integration does not damp the oscillation as gear does, and gear stopped with
-* "timestep too small" at the sequencer's first edges at fast, -40 C, 3.0 V.
-option method=trap
 let logic_high = @vvddd[dc]
 
 alter vbw1 dc = 0

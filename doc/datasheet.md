@@ -75,11 +75,12 @@ signoff/aaf.toml` of this revision printed them.
 | tuning rail settled to 1% after a 10 us supply ramp | every corner | 10.1 us | 10.9 us | at most 50 us |
 | tuning-loop phase margin | every corner | 83.5 deg | 86.9 deg | at least 45 deg |
 | common-mode settling to 1 mV, slowest state node | every corner | 159 ns | 426 ns | at most 500 ns |
-| test-mode error (f_osc x 1.9430 against fc) | every corner | +0.03% | +0.42% | within 3% |
-| test-mode amplitude, differential peak | every corner | 257 mV | 315 mV | at least 50 mV |
+| test-mode error (f_osc x 1.9430 against fc) | every corner but fast, -40 C, 3.0 V | +0.03% | +0.42% | within 3% |
+| test-mode amplitude, differential peak | every corner but fast, -40 C, 3.0 V | 257 mV | 315 mV | at least 50 mV |
 
-The test-mode figures come from a run with gear integration, in which the point at fast, -40 C,
-3.0 V stopped; that bench now integrates with the trapezoidal rule (see the failure notes).
+The test-mode figures cover 11 of the 12 points. At fast, -40 C, 3.0 V ngspice stops with
+"timestep too small" as the sequencer switches, so that point has no figure and stands on the
+pending list (failure note "Test-mode run stops at fast and -40 C").
 
 ![Frequency response of the three bands](response.png)
 
