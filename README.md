@@ -33,16 +33,16 @@ tout.
 
 Every figure comes from the schematic (every analog block at transistor level with estimated wire
 loads, the control logic as its synthesised standard-cell netlist at transistor level), none from
-an extracted layout or the model. They were made by one `signoff run signoff/aaf.toml` of this
+an extracted layout or the model. They were made by `signoff run signoff/aaf.toml` of this
 revision over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at
-27 C), except the drift, which comes from `signoff sim signoff/aaf.toml drift --corner tt --at
-vdd=3.3` after a fix to that bench's file names. The same figures are in the CI log of every landing.
+27 C), run through `.ci/run` on a clean clone. The test-mode figures, which that run's table leaves
+out because one point has none, are taken from the per-point results of the same bench.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
 | cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -0.42 to +0.02% | tt, 85 C, 3.6 V |
 | cut-off error at every corner | within 20% | -13.8 to +16.4% | slow at 85 C (low), fast at 85 C (high) |
-| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.25 to 0.27% (3.3 V, `signoff sim ... drift`) | 7.5 MHz |
+| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.23 to 0.28% | 7.5 MHz, 3.6 V |
 | attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.4 dB | slow, 85 C |
 | HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -59.4 to -52.7 dBc | slow, -40 C, 3.0 V |
 | HD3 with mismatch, 5 fixed seeds a corner | at most -40 dBc | -59.5 to -52.2 dBc | slow |

@@ -65,7 +65,7 @@ signoff/aaf.toml` of this revision printed them.
 | cut-off error, 8.0 MHz | tt | -0.37% | +0.01% | within 6% |
 | cut-off error, 8.5 MHz | tt | -0.39% | +0.02% | within 6% |
 | cut-off error, every band | every corner | -13.8% | +16.4% | within 20% |
-| cut-off drift, -40 to 85 C | tt, 3.3 V (`signoff sim`, drift bench) | 0.25% | 0.27% | at most 5% |
+| cut-off drift, -40 to 85 C | tt, 3.0 and 3.6 V | 0.23% | 0.28% | at most 5% |
 | attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.4 dB | at least 30 dB |
 | passband gain | tt, 27 C | | about -0.3 dB | |
 | HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -59.4 dBc | -52.7 dBc | at most -40 dBc |
