@@ -8,15 +8,20 @@ from .errors import MeasurementError
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
+def _vectors(scale, value, scale_name, value_name):
+    scale = np.asarray(scale, dtype=float)
     value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise MeasurementError("the scale and the values must be two vectors of one length")
-    if time.size < 2:
-        raise MeasurementError("at least two samples are needed")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+    if scale.ndim != 1 or scale.shape != value.shape:
+        raise MeasurementError(f"the {scale_name} and the {value_name} must be two vectors of one length")
+    if scale.size < 2:
+        raise MeasurementError(f"at least two {scale_name} are needed")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(value))):
         raise MeasurementError("the record holds a value that is not finite")
+    return scale, value
+
+
+def _series(time, value):
+    time, value = _vectors(time, value, "times", "values")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("the time scale must rise from sample to sample")
     return time, value
@@ -167,14 +172,7 @@ def oscillation(time, value, window, hysteresis=0.1):
 # Cut-off and stop band
 
 def _response(freq, magnitude_db):
-    freq = np.asarray(freq, dtype=float)
-    magnitude_db = np.asarray(magnitude_db, dtype=float)
-    if freq.ndim != 1 or freq.shape != magnitude_db.shape:
-        raise MeasurementError("the frequencies and magnitudes must be two vectors of one length")
-    if freq.size < 2:
-        raise MeasurementError("at least two frequencies are needed")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(magnitude_db))):
-        raise MeasurementError("the table holds a value that is not finite")
+    freq, magnitude_db = _vectors(freq, magnitude_db, "frequencies", "magnitudes")
     if np.any(freq <= 0):
         raise MeasurementError("frequencies must be positive")
     order = np.argsort(freq, kind="stable")

@@ -12,7 +12,7 @@ and load resistors are units with their outputs tied to their inputs. A unit hol
 the tuning rail vt: two carry the signal, and four set each output's common mode at the inverters'
 trip point. Every unit has G = 0.4 mS. A replica of the signal inverters sits in a loop that moves vt
 until its gm equals 1/R_ref, with R_ref made of short rppd segments and a little rsil. The contact
-heads of the segments have a negative tempco, so R_ref drifts by about -2.4 ppm/K at typical (block check of the tuning loop).
+heads of the segments have a negative tempco, so R_ref drifts by about -2.4 ppm/K at typical (schematic, block check benches/blocks/tuning.sp at tt).
 
 The node capacitors are floating MIM pairs with swapped plates, plus sg13_hv PMOS gate capacitance in
 strong inversion for about a quarter of each node. The oxide corner of the gate share moves against
@@ -67,7 +67,6 @@ signoff/aaf.toml` of this revision printed them.
 | cut-off error, every band | every corner | -13.8% | +16.4% | within 20% |
 | cut-off drift, -40 to 85 C | tt, 3.0 and 3.6 V | 0.23% | 0.28% | at most 5% |
 | attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.4 dB | at least 30 dB |
-| passband gain | tt, 27 C | | about -0.3 dB | |
 | HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -59.4 dBc | -52.7 dBc | at most -40 dBc |
 | HD3 with mismatch, 5 fixed seeds | tt, slow, fast | -59.5 dBc | -52.2 dBc | at most -40 dBc |
 | output noise, 10 Hz to 8 MHz | 27 and 85 C, every corner | 125 uVrms | 153 uVrms | at most 400 uVrms |
