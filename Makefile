@@ -9,7 +9,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists cells typical test pytest signoff crossings clean
+.PHONY: all deps netlists cells typical test pytest signoff crossings tuning-mismatch clean
 
 all: typical
 
@@ -25,30 +25,76 @@ build/cells/gyrator.spice: cells/ota.sch
 
 -include mk/ctrl.mk
 
+# gyrator core layout, drawn from the kit's PCells, and its picture
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+.PHONY: layout
+layout: build/layout/gyrator.gds doc/gyrator_layout.png
+
+build/layout/gyrator.gds: layout/gyrator.py
+	$(KLAYOUT_RUN) layout/gyrator.py
+
+doc/gyrator_layout.png: build/layout/gyrator.gds layout/plot_gyrator.py
+	$(KLAYOUT_RUN) layout/plot_gyrator.py
+
+signoff: build/layout/gyrator.gds
+
 # Python packages that the measurement code and its tests import
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-# each bench once at tt, 3.3 V, 27 C, then the table of what they print
-typical: deps netlists
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt, 3.3 V, 27 C"; \
-	  signoff sim signoff/aaf.toml $$bench --corner tt --at temp=27 --at vdd=3.3 --samples 0 > build/typical_$$bench.log 2>&1 \
-	    || { tail -n 20 build/typical_$$bench.log; exit 1; }; \
-	  grep -h "^$$bench tt" build/typical_$$bench.log; \
-	done
-	@cat build/signoff/aaf.sim.*/spec/table.md | awk 'NR == 1 || NR == 2 || !/^\| Row|^\|---/'
+# each bench once at tt, 3.3 V, 27 C, side by side on the machine's cores, then the table of
+# what they print
+CORES ?= $(shell nproc 2>/dev/null || echo 1)
+TYPICAL_RUNS := $(BENCHES:%=typical-%)
+.PHONY: $(TYPICAL_RUNS)
 
-# slow transistors with fast passives and the reverse, recorded in doc/crossings.md
-crossings: deps netlists
-	@for corner in ss_fast_passives ff_slow_passives; do \
-	  for bench in ac startup stab; do \
-	    signoff sim crossings/aaf-crossings.toml $$bench --corner $$corner --samples 0; \
+typical: deps netlists
+	@rm -rf build/typical
+	@$(MAKE) --no-print-directory --output-sync=target -j $(CORES) $(TYPICAL_RUNS)
+	@cat $(BENCHES:%=build/typical/%/spec/table.md) | awk 'NR == 1 || NR == 2 || !/^\| Row|^\|---/'
+
+# one point each, so every run is one ngspice thread
+$(TYPICAL_RUNS): typical-%:
+	@mkdir -p build/typical
+	@echo "== $* at tt, 3.3 V, 27 C"
+	@signoff sim signoff/aaf.toml $* --corner tt --at temp=27 --at vdd=3.3 --samples 0 --out build/typical/$* \
+	    > build/typical/$*.log 2>&1 || { tail -n 20 build/typical/$*.log; exit 1; }
+	@grep -h "^$* tt" build/typical/$*.log
+
+# Slow transistors with fast passives and the reverse, at both supplies and temperatures, each
+# block's shortest bench and the ac bench's mismatch samples. Recorded in doc/crossings.md.
+CROSSINGS := ss_fast_passives ff_slow_passives
+CROSSING_POINTS := --at temp=-40,85 --at vdd=3.0,3.6 --at cload=1p --at cm_offset=0
+CROSSING_BENCHES := ac tm startup stab cmstep
+
+crossings: deps netlists build/layout/gyrator.gds
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim crossings/aaf-crossings.toml $$bench --corner $$corner $(CROSSING_POINTS) --samples 0 \
+	      --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
+	    grep -h "^$$bench \|^row " build/crossings/$$bench-$$corner.log; \
 	  done; \
+	  echo "== ac with mismatch at $$corner"; \
+	  signoff sim crossings/aaf-crossings.toml ac --corner $$corner $(CROSSING_POINTS) --samples 5 \
+	    --out build/crossings/ac-mismatch-$$corner > build/crossings/ac-mismatch-$$corner.log 2>&1; \
+	  grep -h "^ac \|^row " build/crossings/ac-mismatch-$$corner.log; \
 	done
+
+# spread of the gm that the tuning loop sets, 30 fixed-seed samples at tt, recorded in the datasheet
+tuning-mismatch: netlists
+	signoff sim benches/blocks/tuning.toml tune --corner tt --samples 30 --out build/tuning-mismatch
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-metal spacing on the drawn gyrator. This and tests/test_rules.py
+# run under $(PYTHON), which must import klayout.db.
+.PHONY: rules
+rules: build/layout/gyrator.gds
+	$(PYTHON) layout/rules.py build/layout/gyrator.gds --top gyrator
 
 signoff: netlists
 	@for config in $(CONFIGS); do \
@@ -58,6 +104,7 @@ signoff: netlists
 	done
 
 test: pytest signoff
+test: rules
 
 clean:
 	rm -rf build

@@ -5,8 +5,6 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
-* starting guess for the tuning loop's operating point
-.nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
 
 .control
 set num_threads=1
@@ -16,7 +14,7 @@ let logic_high = @vvddd[dc]
 alter vbw1 dc = 0
 alter vbw0 dc = 0
 op
-print v(xdut.vt) v(vcm)
+print v(xdut.vt) v(vcm) v(cm0)
 ac dec 100 100k 40meg
 wrdata ac_7p5.txt vdb(outp,outn)
 

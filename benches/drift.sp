@@ -5,8 +5,6 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
-* starting guess for the tuning loop's operating point
-.nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
 
 .control
 set num_threads=1

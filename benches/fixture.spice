@@ -1,23 +1,27 @@
 * aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, 1 pF and 10 pF loads
 
-.param sig_amp=0 sig_freq=2meg cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0
+.param sig_amp=0 sig_freq=2meg cload=1p cm_offset=0 cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0
 + test_level=0 test_delay=20n rst_level=0 rst_delay=10n clk_level=0 clk_delay=50n clk_cycles=1
 
 * supplies, flat unless the start-up bench ramps them
 vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vvddd vddd 0 dc {vddd} pwl(0 {vddd} 1 {vddd})
 
-* input: the mixer ahead sits at vcm, the source's own impedance is 500 ohm a side
-ecm cm0 0 vcm 0 1
+* input: the mixer ahead, 500 ohm a side. Its own common-mode loop takes vcm as its reference
+* through a slow low-pass and holds its output cm_offset away from it, so vcm carries no DC load
+* and nothing copies it ideally back into the filter's input.
+rmixref vcm cmref 10k
+cmixref cmref 0 20p
+vcmoff cm0 cmref dc {cm_offset}
 vcmstep cm cm0 dc 0 pwl(0 0 {cm_delay} 0 {cm_delay+1n} {cm_step})
 vsigp sp cm dc 0 ac 0.5 sin(0 {sig_amp} {sig_freq})
 vsign sn cm dc 0 ac -0.5 sin(0 {-sig_amp} {sig_freq})
 rsp sp inp 500
 rsn sn inn 500
 
-* next stage: 1 pF a side, tester: 10 pF
-xloadp outp 0 cap_cmim w=25.8u l=25.8u m=1
-xloadn outn 0 cap_cmim w=25.8u l=25.8u m=1
+* next stage: 1 pF a side (cload, 0.9 to 1.1 pF with the integrator's padding), tester: 10 pF
+xloadp outp 0 cap_cmim w={sqrt(cload/1.5e-3)} l={sqrt(cload/1.5e-3)} m=1
+xloadn outn 0 cap_cmim w={sqrt(cload/1.5e-3)} l={sqrt(cload/1.5e-3)} m=1
 xloadt tout 0 cap_cmim w=81.6u l=81.6u m=1
 
 * logic pins, 1 ns edges; normal mode holds rst_n low so the operating point is defined

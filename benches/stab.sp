@@ -10,9 +10,6 @@ xtune vdd 0 vt vcm nb pb amp aaf_tune
 vinject gate amp dc 0 ac 1
 xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aaf_body
 
-* starting guess for the tuning loop's operating point
-.nodeset v(vt)=2.0 v(gate)={vdd-1} v(xtune.xamp.x)=0.9
-
 .control
 set num_threads=1
 op

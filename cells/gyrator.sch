@@ -46,10 +46,3 @@ C {lab_pin.sym} 660 20 0 0 {name=lu4on lab=bn}
 C {lab_pin.sym} 600 -40 0 0 {name=lu4vt lab=vt}
 C {lab_pin.sym} 600 40 0 0 {name=lu4vss lab=vss}
 T {+G from x into b} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=lw1a lab=xp}
-C {lab_pin.sym} 900 30 0 0 {name=lw1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=lw2a lab=xn}
-C {lab_pin.sym} 1000 30 0 0 {name=lw2b lab=vss}
-T {wire load: x bus between the four units} 860 50 0 0 0.2 0.2 {}

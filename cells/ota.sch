@@ -80,10 +80,3 @@ C {lab_pin.sym} 980 100 0 0 {name=ln6g lab=op}
 C {lab_pin.sym} 1020 130 0 0 {name=ln6s lab=vss}
 C {lab_pin.sym} 1020 100 0 0 {name=ln6b lab=vss}
 T {inv6 op to op} 970 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=lw1a lab=op}
-C {lab_pin.sym} 1300 30 0 0 {name=lw1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=lw2a lab=on}
-C {lab_pin.sym} 1400 30 0 0 {name=lw2b lab=vss}
-T {wire load: about 40 um of Metal2 from the six drains to the unit's edge} 1250 60 0 0 0.2 0.2 {}
