@@ -58,7 +58,7 @@ typical: deps netlists
 $(TYPICAL_RUNS): typical-%:
 	@mkdir -p build/typical
 	@echo "== $* at tt, 3.3 V, 27 C"
-	@signoff sim signoff/aaf.toml $* --corner tt --at temp=27 --at vdd=3.3 --samples 0 --out build/typical/$* \
+	@signoff sim signoff/aaf.toml $* --corner tt --at temp=27 --at vdd=3.3 --at cload=1p --at cm_offset=0 --samples 0 --out build/typical/$* \
 	    > build/typical/$*.log 2>&1 || { tail -n 20 build/typical/$*.log; exit 1; }
 	@grep -h "^$* tt" build/typical/$*.log
 

@@ -119,7 +119,8 @@ def tm():
             steady_peak = max(abs(swing[time >= end - 1e-6]))
             amplitudes.append(steady_peak if steady_peak > 1.2 * start_peak else 0.0)
 
-            counted = oscillation(time, tout, 2e-6)
+            # the last microsecond, where the amplitude is taken too: four periods or more
+            counted = oscillation(time, tout, 1e-6)
             figure(f"f_osc_{band}_mhz", counted.frequency / 1e6)
             figure(f"tm_err_{band}_pct", 100 * (counted.frequency * TEST_RATIO / found - 1))
         except (MeasurementError, OSError, ValueError) as error:

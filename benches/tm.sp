@@ -5,37 +5,62 @@
 
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 
-* starting guess for the tuning loop's operating point
-.nodeset v(xdut.vt)=2.0 v(xdut.gate)={vdd-1} v(xdut.xtune.xamp.x)=0.9
+* rst_n and test rise, and the 20 MHz clock gives the sequencer the eight edges that take it to
+* its run state (osc_en at 400 ns), then stops
+.param rst_level={vddd} test_level={vddd} clk_level={vddd} clk_cycles=8
 
-* rst_n and test rise, and the 20 MHz clock runs only until the sequencer reaches its run state
-.param rst_level={vddd} test_level={vddd} clk_level={vddd} clk_cycles=12
+* The 5 ns step limit holds the oscillator's frequency, which gear lowers as the step grows
+* (by 0.9% at 10 ns), and the fixed ratio was measured with it. The transient is started by
+* run, so that options changed while it is stopped apply when it resumes.
+.tran 5n 2.5u
 
 .control
 set num_threads=1
 let logic_high = @vvddd[dc]
 
+* The ac and the transient each find the operating point by a transient from rest. Steps of
+* 60 ns in place of 10 ns leave vt the same to 1e-8 at a third of the cost. At 100 ns it took
+* more than ten times as long.
+optran 0 0 0 60n 10u 0
+
+* Each band: the ac, then the sequencer at the configuration's tolerances up to 450 ns, past the
+* clock's last edge. Looser tolerances there miss or add clock edges in the flops at fast, 85 C.
+* The oscillation then grows to 2.5 us at reltol 1e-3 and a charge tolerance of 30 fC, at a
+* third of the cost, and the post script counts its frequency and takes its amplitude over the
+* last microsecond.
 alter vbw1 dc = 0
 alter vbw0 dc = 0
-op
+option reltol=1e-4 chgtol=1e-14
 ac dec 100 100k 40meg
 wrdata tm_ac_7p5.txt vdb(outp,outn)
-tran 5n 4u
+stop when time > 450n
+run
+delete all
+option reltol=1e-3 chgtol=3e-14
+resume
 wrdata tm_osc_7p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 
 alter vbw0 dc = $&logic_high
-op
+option reltol=1e-4 chgtol=1e-14
 ac dec 100 100k 40meg
 wrdata tm_ac_8p0.txt vdb(outp,outn)
-tran 5n 4u
+stop when time > 450n
+run
+delete all
+option reltol=1e-3 chgtol=3e-14
+resume
 wrdata tm_osc_8p0.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 
 alter vbw1 dc = $&logic_high
 alter vbw0 dc = 0
-op
+option reltol=1e-4 chgtol=1e-14
 ac dec 100 100k 40meg
 wrdata tm_ac_8p5.txt vdb(outp,outn)
-tran 5n 4u
+stop when time > 450n
+run
+delete all
+option reltol=1e-3 chgtol=3e-14
+resume
 wrdata tm_osc_8p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 .endc
 
