@@ -68,20 +68,27 @@ CROSSINGS := ss_fast_passives ff_slow_passives
 CROSSING_POINTS := --at temp=-40,85 --at vdd=3.0,3.6 --at cload=1p --at cm_offset=0
 CROSSING_BENCHES := ac tm startup stab cmstep
 
+# The two crossings run side by side, each with its four points at once.
+CROSSING_RUNS := $(CROSSINGS:%=crossing-%)
+
 crossings: deps netlists build/layout/gyrator.gds
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
+	@cat $(CROSSINGS:%=build/crossings/%.txt)
+	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
+
+$(CROSSING_RUNS): crossing-%:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    signoff sim crossings/aaf-crossings.toml $$bench --corner $$corner $(CROSSING_POINTS) --samples 0 \
-	      --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
-	    grep -h "^$$bench \|^row " build/crossings/$$bench-$$corner.log; \
-	  done; \
-	  echo "== ac with mismatch at $$corner"; \
-	  signoff sim crossings/aaf-crossings.toml ac --corner $$corner $(CROSSING_POINTS) --samples 5 \
-	    --out build/crossings/ac-mismatch-$$corner > build/crossings/ac-mismatch-$$corner.log 2>&1; \
-	  grep -h "^ac \|^row " build/crossings/ac-mismatch-$$corner.log; \
-	done
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $*"; \
+	  signoff sim crossings/aaf-crossings.toml $$bench --corner $* $(CROSSING_POINTS) --samples 0 \
+	    --out build/crossings/$$bench-$* > build/crossings/$$bench-$*.log 2>&1; \
+	  grep -h "^$$bench \|^row " build/crossings/$$bench-$*.log; \
+	done > build/crossings/$*.txt; \
+	echo "== ac with mismatch at $*" >> build/crossings/$*.txt; \
+	signoff sim crossings/aaf-crossings.toml ac --corner $* $(CROSSING_POINTS) --samples 5 \
+	  --out build/crossings/ac-mismatch-$* > build/crossings/ac-mismatch-$*.log 2>&1; \
+	grep -h "^ac \|^row " build/crossings/ac-mismatch-$*.log >> build/crossings/$*.txt
 
 # spread of the gm that the tuning loop sets, 30 fixed-seed samples at tt, recorded in the datasheet
 tuning-mismatch: netlists

@@ -11,21 +11,22 @@ set num_threads=1
 let logic_high = @vvddd[dc]
 
 * bw 0 selects 7.5 MHz, 1 selects 8.0, 2 selects 8.5
+* Each ac finds its own operating point. keepopinfo keeps the first one, to print the rail, the
+* common-mode reference and the mixer's common mode.
 alter vbw1 dc = 0
 alter vbw0 dc = 0
-op
-print v(xdut.vt) v(vcm) v(cm0)
+option keepopinfo
 ac dec 100 100k 40meg
 wrdata ac_7p5.txt vdb(outp,outn)
+setplot previous
+print v(xdut.vt) v(vcm) v(cm0)
 
 alter vbw0 dc = $&logic_high
-op
 ac dec 100 100k 40meg
 wrdata ac_8p0.txt vdb(outp,outn)
 
 alter vbw1 dc = $&logic_high
 alter vbw0 dc = 0
-op
 ac dec 100 100k 40meg
 wrdata ac_8p5.txt vdb(outp,outn)
 .endc

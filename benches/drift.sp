@@ -15,18 +15,15 @@ foreach temperature -40 27 85
 
   alter vbw1 dc = 0
   alter vbw0 dc = 0
-  op
   ac dec 100 100k 40meg
   wrdata drift_7p5_t$temperature vdb(outp,outn)
 
   alter vbw0 dc = $&logic_high
-  op
   ac dec 100 100k 40meg
   wrdata drift_8p0_t$temperature vdb(outp,outn)
 
   alter vbw1 dc = $&logic_high
   alter vbw0 dc = 0
-  op
   ac dec 100 100k 40meg
   wrdata drift_8p5_t$temperature vdb(outp,outn)
 end

@@ -12,20 +12,17 @@ let logic_high = @vvddd[dc]
 
 alter vbw1 dc = 0
 alter vbw0 dc = 0
-op
 noise v(outp,outn) vsigp dec 20 10 8meg
 let noise_7p5_uvrms = noise2.onoise_total*1e6
 print noise_7p5_uvrms
 
 alter vbw0 dc = $&logic_high
-op
 noise v(outp,outn) vsigp dec 20 10 8meg
 let noise_8p0_uvrms = noise4.onoise_total*1e6
 print noise_8p0_uvrms
 
 alter vbw1 dc = $&logic_high
 alter vbw0 dc = 0
-op
 noise v(outp,outn) vsigp dec 20 10 8meg
 let noise_8p5_uvrms = noise6.onoise_total*1e6
 print noise_8p5_uvrms

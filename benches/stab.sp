@@ -12,7 +12,6 @@ xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aa
 
 .control
 set num_threads=1
-op
 ac dec 40 1k 1g
 let loop = -v(amp)/v(gate)
 let loop_db = db(loop)

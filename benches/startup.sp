@@ -12,9 +12,8 @@ set num_threads=1
 
 * The final value comes from the operating point, and the ac run shows that this point filters
 * at the right cut-off. A rail that settles flat on a dead bias then misses it. keepopinfo keeps
-* the ac run's own operating point, so the value and its check come from one point. Steps of
-* 60 ns in the transient from rest leave vt the same to 1e-8 at a third of the cost of 10 ns.
-optran 0 0 0 60n 10u 0
+* the ac run's own operating point, so the value and its check come from one point, found as
+* the configuration sets.
 option keepopinfo
 ac dec 100 100k 40meg
 wrdata startup_ac.txt vdb(outp,outn)

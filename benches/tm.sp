@@ -19,8 +19,9 @@ set num_threads=1
 let logic_high = @vvddd[dc]
 
 * The ac and the transient each find the operating point by a transient from rest. Steps of
-* 60 ns in place of 10 ns leave vt the same to 1e-8 at a third of the cost. At 100 ns it took
-* more than ten times as long.
+* 60 ns in place of 10 ns leave vt the same to 1e-8 at a third of the cost. The configuration's
+* source stepping finds the point too, but from there the transient stopped at every band at tt
+* (failure note on the test-mode run at fast and -40 C).
 optran 0 0 0 60n 10u 0
 
 * Each band: the ac, then the sequencer at the configuration's tolerances up to 450 ns, past the

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it: headroom, range,
 stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest
 run. Every fault that could be shown with a failing case is listed here with its fix and with the
-run that covers it. A second review of the plan added cases 6 to 10.
+run that covers it. A second review of the plan added cases 6 to 10, and a review of the first
+whole circuit cases 11 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -92,11 +93,52 @@ run that covers it. A second review of the plan added cases 6 to 10.
      - A load below 1 pF shifts the cut-off by up to 1.6% at 8.5 MHz, and the test mode does not
        follow, because the resonator does not contain C6.
      - medium
-     - The output load is specified as 1 pF per side, to which the integrator pads a smaller load
-       (datasheet). The ac and tm runs at both ends of a load tolerance are not built yet and are
-       listed as pending.
-     - pending (load tolerance runs)
+     - The output load is specified as 1 pF per side with a tolerance of 0.1 pF, to which the
+       integrator pads a smaller load (datasheet). At tt the ends of the tolerance move the
+       cut-off by about 0.13% and the test-mode error within its limit.
+     - project rows fc_load, fc_typ_load and testmode_load, at 0.9 and 1.1 pF over the grid
+   * - 11
+     - Cut-off under mismatch. With one unit inverter on each side of the replica, 1 mV of
+       trip-point offset moved the cut-off by about 1%, and five fixed-seed samples read -16.5%
+       to -12.8% at slow, 85 C, 3.6 V and +12.4% to +16.5% at fast, 85 C, 3.0 V. No row ran the
+       cut-off with mismatch.
+     - high
+     - Four unit inverters a side, R_ref a quarter, the probe current at ten units. 30
+       fixed-seed samples of the tuning loop's block bench at tt (``make tuning-mismatch``) give
+       sigma of the replica's gm 0.83% of its mean. Half of each node's capacitance is hv gate
+       oxide, whose corner moves ±4% against the MIM's ±10%, and the typical is centred about
+       1.5% low.
+     - project rows fc_mismatch (within 20%) and fc_typ_mismatch (within 6%), five fixed-seed
+       samples of the ac bench at every corner; the crossings with mismatch, recorded in
+       "Crossings of transistor and passive corners"
+   * - 12
+     - Operating point lost. One mismatch sample at fast, 85 C, 3.0 V and the test-mode run at
+       fast, -40 C, 3.0 V stopped with "timestep too small" at the fixture's ideal follower cm0,
+       which copied vcm into the input sources and closed a loop through an ideal element. With
+       that follower gone, the same points still stopped, now at vcm, in the transient operating
+       point that starts every node at zero with full supply.
+     - high
+     - The fixture gives the input common mode the mixer's own reference: a 10 kOhm, 20 pF
+       low-pass from vcm and an offset source, with the 500 ohm source resistors. The nodesets
+       written for Newton are gone. The operating point is found by source stepping first, and
+       by the transient from where the stepping stopped only where it fails (failure notes on the
+       transient operating point).
+     - project rows fc_cm_offset and fc_typ_cm_offset (the mixer's common mode 100 mV above and
+       below vcm); the mismatch rows and the test-mode rows over the whole grid
+   * - 13
+     - CI time. The full run used about 11,000 CPU-seconds (1,400 s on 8 cores), 5,700 of them in
+       the tm bench (536 s for one point) and 1,600 in startup, before the extracted gyrator, the
+       model, the flow and the faults.
+     - medium
+     - One operating point for each ac, noise and loop-gain run in place of two; source stepping
+       before the transient operating point; the tm bench's clock stops after eight edges, its
+       oscillation runs to 2.5 us at relaxed tolerances after the sequencer has switched, and the
+       frequency is counted over the last microsecond; the start-up transient ends at 20 us with
+       100 ns steps. The planted tuning-amplifier fault is aimed at the start-up bench. The
+       typical-corner benches of ``make`` run side by side.
+     - .ci/run prints its elapsed time and the time of each bench
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
-and 85 C, and the low supply) are a make target, ``make crossings``. Its results are recorded
-with the next piece of work and are not part of CI.
+and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,
+``make crossings``, which writes its figures and the runs that made them to the record
+"Crossings of transistor and passive corners". It is not part of CI.
