@@ -18,11 +18,8 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The ac and the transient each find the operating point by a transient from rest. Steps of
-* 60 ns in place of 10 ns leave vt the same to 1e-8 at a third of the cost. The configuration's
-* source stepping finds the point too, but from there the transient stopped at every band at tt
-* (failure note on the test-mode run at fast and -40 C).
-optran 0 0 0 60n 10u 0
+* The ac and the transient each find the operating point as the configuration sets. Steps of
+* 60 ns cost a third as much at tt, but lost the point at fast, -40 C, 3.0 V.
 
 * Each band: the ac, then the sequencer at the configuration's tolerances up to 450 ns, past the
 * clock's last edge. Looser tolerances there miss or add clock edges in the flops at fast, 85 C.

@@ -145,15 +145,15 @@ C {lab_pin.sym} 2660 250 0 0 {name=lmn6dd lab=ep}
 C {lab_pin.sym} 2620 280 0 0 {name=lmn6dg lab=rb}
 C {lab_pin.sym} 2660 310 0 0 {name=lmn6ds lab=vss}
 C {lab_pin.sym} 2660 280 0 0 {name=lmn6db lab=vss}
-C {sg13g2_pr/rppd.sym} 0 560 0 0 {name=RT1 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 560 0 0 {name=RT1 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 530 0 0 {name=lrt1p lab=rt}
 C {lab_pin.sym} 0 590 0 0 {name=lrt1m lab=rt1}
 T {R_ref segment, heads 17%} -30 605 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 240 560 0 0 {name=RT2 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 560 0 0 {name=RT2 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 530 0 0 {name=lrt2p lab=rt1}
 C {lab_pin.sym} 240 590 0 0 {name=lrt2m lab=rt2}
 T {R_ref segment, heads 17%} 210 605 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 480 560 0 0 {name=RT3 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 560 0 0 {name=RT3 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 530 0 0 {name=lrt3p lab=rt2}
 C {lab_pin.sym} 480 590 0 0 {name=lrt3m lab=rt3}
 T {R_ref segment, heads 17%} 450 605 0 0 0.18 0.18 {}
@@ -161,15 +161,15 @@ C {sg13g2_pr/rsil.sym} 720 560 0 0 {name=RT4 w=8e-6 l=1e-6 model=rsil body=vss s
 C {lab_pin.sym} 720 530 0 0 {name=lrt4p lab=rt3}
 C {lab_pin.sym} 720 590 0 0 {name=lrt4m lab=vcm}
 T {rsil, trims tempco} 690 605 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=RB1 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 840 0 0 {name=RB1 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 810 0 0 {name=lrb1p lab=vcm}
 C {lab_pin.sym} 0 870 0 0 {name=lrb1m lab=rm1}
 T {R_ref segment, heads 17%} -30 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 240 840 0 0 {name=RB2 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 840 0 0 {name=RB2 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 810 0 0 {name=lrb2p lab=rm1}
 C {lab_pin.sym} 240 870 0 0 {name=lrb2m lab=rm2}
 T {R_ref segment, heads 17%} 210 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 480 840 0 0 {name=RB3 w=4e-6 l=1.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 840 0 0 {name=RB3 w=4e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 810 0 0 {name=lrb3p lab=rm2}
 C {lab_pin.sym} 480 870 0 0 {name=lrb3m lab=rm3}
 T {R_ref segment, heads 17%} 450 885 0 0 0.18 0.18 {}

@@ -105,9 +105,10 @@ whole circuit cases 11 to 13.
      - high
      - Four unit inverters a side, R_ref a quarter, the probe current at ten units. 30
        fixed-seed samples of the tuning loop's block bench at tt (``make tuning-mismatch``) give
-       sigma of the replica's gm 0.83% of its mean. Half of each node's capacitance is hv gate
-       oxide, whose corner moves ±4% against the MIM's ±10%, and the typical is centred about
-       1.5% low.
+       sigma of the replica's gm 0.83% of its mean. The typical is centred about 1.5% low. Half
+       of each node in hv gate oxide (±4% at the corners against the MIM's ±10%) narrowed the
+       crossings further, but made ngspice lose the operating point at cold fast points, so the
+       quarter share of case 1 stays.
      - project rows fc_mismatch (within 20%) and fc_typ_mismatch (within 6%), five fixed-seed
        samples of the ac bench at every corner; the crossings with mismatch, recorded in
        "Crossings of transistor and passive corners"
@@ -121,8 +122,10 @@ whole circuit cases 11 to 13.
      - The fixture gives the input common mode the mixer's own reference: a 10 kOhm, 20 pF
        low-pass from vcm and an offset source, with the 500 ohm source resistors. The nodesets
        written for Newton are gone. The operating point is found by source stepping first, and
-       by the transient from where the stepping stopped only where it fails (failure notes on the
-       transient operating point).
+       by the transient from where the stepping stopped only where it fails. The start from zero
+       still fails on the twelve gate-share PMOS devices at some cold fast points, where no
+       single method of ngspice finds every point; those points stand in the pending list
+       (failure notes on the transient operating point).
      - project rows fc_cm_offset and fc_typ_cm_offset (the mixer's common mode 100 mV above and
        below vcm); the mismatch rows and the test-mode rows over the whole grid
    * - 13

@@ -2,9 +2,10 @@
 * Per side, grounded equivalent, at 8.5 MHz with G = 0.4 mS: x1 3.88 pF, n2 10.59, x3 14.47,
 * n4 14.47, x5 10.59, n6 3.88 (n6 includes the 1 pF output load). Capbank sizes are the node
 * value less the units' own capacitance (unit output 172 fF, input 71 fF, resistor unit 150 fF
-* per side at tt, from the ota capacitance run), split evenly between floating MIM and PMOS gate.
-* The gate oxide moves +-4% at the transistor corners against the MIM's +-10%, so half the fixed
-* capacitance in oxide narrows the spread where the MIM and R_ref move together.
+* per side at tt, from the ota capacitance run), less a quarter of the node in PMOS gate. The gate
+* oxide moves +-4% at the transistor corners against the MIM's +-10%, which narrows the spread.
+* Half the node in gate was tried: the twelve gate devices together then stop ngspice's operating
+* point from zero at cold fast points (failure note on the operating point from zero).
 
 .subckt aaf_core inp inn outp outn n4p n4n sa sb iso vt vdd vss
 
@@ -40,11 +41,11 @@ xiso2 n2p n2n iso vss isosw
 xiso5 x5p x5n iso vss isosw
 
 * node capacitors
-xc1 x1p x1n sa sb vdd vss capbank wbase=16.1u lbase=16.1u wgate=66u lgate=5u nggate=6 wa=12.6u wb=13.5u
-xc2 n2p n2n sa sb vdd vss capbank wbase=29.0u lbase=29.0u wgate=220u lgate=5u nggate=22 wa=20.9u wb=22.3u
-xc3 x3p x3n sa sb vdd vss capbank wbase=34.1u lbase=34.1u wgate=300u lgate=5u nggate=30 wa=24.5u wb=26.1u
-xc4 n4p n4n sa sb vdd vss capbank wbase=34.1u lbase=34.1u wgate=300u lgate=5u nggate=30 wa=24.5u wb=26.1u
-xc5 x5p x5n sa sb vdd vss capbank wbase=29.0u lbase=29.0u wgate=220u lgate=5u nggate=22 wa=20.9u wb=22.3u
-xc6 outp outn sa sb vdd vss capbank wbase=14.3u lbase=14.3u wgate=52u lgate=5u nggate=4 wa=12.6u wb=13.5u
+xc1 x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+xc2 n2p n2n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc3 x3p x3n sa sb vdd vss capbank wbase=41.4u lbase=41.4u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc4 n4p n4n sa sb vdd vss capbank wbase=41.3u lbase=41.3u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc5 x5p x5n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc6 outp outn sa sb vdd vss capbank wbase=15.6u lbase=15.6u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
 
 .ends aaf_core

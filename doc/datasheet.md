@@ -12,7 +12,9 @@ and load resistors are units with their outputs tied to their inputs. A unit hol
 the tuning rail vt: two carry the signal, and four set each output's common mode at the inverters'
 trip point. Every unit has G = 0.4 mS. A replica of the signal inverters sits in a loop that moves vt
 until its gm equals 1/R_ref, with R_ref made of short rppd segments and a little rsil. The contact
-heads of the segments have a negative tempco, so R_ref drifts by about -2.4 ppm/K at typical (schematic, block check benches/blocks/tuning.sp at tt).
+heads of the segments have a negative tempco against the body's positive one. The replica has four
+unit inverters on each side and a probe current of ten units, so that the inverters' offset moves
+the cut-off little (see "Mismatch" below).
 
 The node capacitors are floating MIM pairs with swapped plates, plus sg13_hv PMOS gate capacitance in
 strong inversion for about a quarter of each node. The oxide corner of the gate share moves against
@@ -30,9 +32,9 @@ buffer squares it onto tout.
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | logic supply |
-| inp, inn | input | analog | differential input at vcm, from a 500 ohm source a side |
-| outp, outn | output | analog | differential output at vcm, 1 pF per side (the next stage is padded to 1 pF), no DC load |
-| vcm | output | analog | the inverters' trip point, common-mode reference for the stage ahead, no DC load |
+| inp, inn | input | analog | differential input from a 500 ohm source a side, common mode within 100 mV of vcm |
+| outp, outn | output | analog | differential output at vcm, 1 pF ±0.1 pF per side (the next stage is padded to it), no DC load |
+| vcm | output | analog | the inverters' trip point, common-mode reference for the mixer's own loop, no DC load |
 | bw[1:0] | input | vddd | 0: 7.5 MHz, 1: 8.0 MHz, 2 and 3: 8.5 MHz, static |
 | test | input | vddd | test mode, asynchronous |
 | clk, rst_n | input | vddd | sequencer clock (up to 50 MHz, needed only to enter test mode) and reset |

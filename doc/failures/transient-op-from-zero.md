@@ -1,7 +1,8 @@
 # Operating point from zero lost at the fast corner
 
-With the nodesets gone and the mixer's common-mode reference in the fixture (see the note on the
-transient operating point and nodesets), the operating point was still lost at the fast corner:
+With half of each node's capacitance in PMOS gate oxide, the nodesets gone and the mixer's
+common-mode reference in the fixture (see the note on the transient operating point and
+nodesets), the operating point was still lost at the fast corner:
 
 - the tm bench at fast, -40 C, 3.0 V stopped in its first operating point with "Transient op
   failed, timestep too small", trouble with node vcm, with 60 ns steps and with 10 ns steps
@@ -10,26 +11,54 @@ transient operating point and nodesets), the operating point was still lost at t
   way (`signoff sim signoff/aaf.toml ac --corner fast --at temp=85 --at vdd=3.0 --samples 5`);
 - the ac bench at fast, -40 C, 3.0 V ran over 20 minutes without an operating point and was ended.
 
-Cause: numerical, in the start of ngspice's transient operating point. Every node starts at zero
-with both supplies at full value, and the first steps do not converge at node vcm. The circuit
-itself settles from that start: a plain `tran 10n 10u uic` of the same deck at fast, -40 C, 3.0 V
-settles within 1 us to vt = 1.9023 V and vcm = 0.9141 V in 18 CPU-seconds, while the same run with
-1 ns steps lost its first step at 1.25 ps at node vcm. The replica's NMOS probe sinks run from nb,
-which is up as soon as vdd is, while vt, and with it the PMOS probe sources and vcmref, starts at
-zero; vcm and rb are then pulled below ground in the first steps. This is the likely reason why
-the first step is hard at vcm, and it was not shown further.
+Cause: numerical, in the start from zero. Every node starts at zero with both supplies at full
+value, and the first steps do not converge; with `set ngdebug` ngspice reports every node as NaN,
+so the node it names (vcm) is only the first in its list. The circuit itself settles from that
+start: a plain `tran 10n 10u uic` of the same deck at fast, -40 C, 3.0 V settles within 1 us to
+vt = 1.9023 V and vcm = 0.9141 V in 18 CPU-seconds. At fast, -40 C, 3.6 V the same run stops at
+12.5 ps, in under 5 CPU-seconds, which made it a quick test case. On copies of that run:
 
-Fix: the operating point is found by ngspice's source stepping first, and only where that fails by
-the 10 us transient with 10 ns steps, started from where the stepping stopped (`optran 0 0 1 10n
-10u 0` in the sign-off configuration). On an operating-point-only copy of the tm deck at fast,
--40 C, 3.0 V this found vt = 1.902308 V and vcm = 0.914141 V in 24.5 CPU-seconds; Newton, then
-source stepping, then the transient (`optran 1 0 1`) gave the same point in 23.4 s, and Newton
-followed directly by the transient (`optran 1 0 0`) failed. The tm and start-up benches no longer
-set their own transient operating point with 60 ns steps, which failed at that point.
+- every rppd and rsil resistor replaced by an ideal resistor, and the control logic by resistors
+  to its normal-mode levels: still stops at 12.5 ps;
+- the ladder, the negative-resistance cell and the test buffer removed: runs through;
+- the extracted gyrators replaced by their schematic: still stops;
+- the capacitor banks removed: runs through; only their gate-share PMOS devices removed: runs
+  through; those devices replaced by linear capacitors of about their oxide capacitance: runs
+  through; the gate share in any one of the six banks alone: runs through.
 
-Where source stepping converges, the ac bench's run takes 9 to 15 s in place of about 85 s, so the
-benches that ran an `op` before each `ac`, `noise` or loop-gain run (each of which finds its own
-operating point) no longer do. The five mismatch samples at fast, 85 C, 3.0 V all give figures
-now, 9.75 to 11.65% at 7.5 MHz. Cut-off figures from the two methods agree within 0.04 percentage points
-at the three points where both ran (ss with fast passives at 27 C and ff with slow passives at
--40 C, both at 3.0 V, and fast at 85 C, 3.0 V).
+So the start from zero fails on the twelve gate-share devices together (sg13_hv_pmos with drain,
+source and n-well on vdd, in strong inversion from the first instant), and not on any one device.
+One of them alone, in a deck of its own, swept from -20 to +20 V and started from zero, gives no
+NaN. The kit's PSP Verilog-A code has no voltage limiting, so a wild Newton step is not held back
+as a built-in model would hold it. Connecting drain and source to vdd through 10 ohm and a shunt
+capacitance of 0.01 or 1 fF on every node (`cshunt`) did not help the quick test case. The same
+gate area in other shapes (half the width at twice the length, and the reverse) stopped too, and
+so did three quarters of the width. Half the width, which is the quarter share of the first
+circuit, ran through.
+
+No single method of ngspice found every point with half the node in gate oxide. On
+operating-point-only copies of the decks:
+
+| method | fast, -40 C, 3.0 V | fast, -40 C, 3.6 V |
+|---|---|---|
+| transient from zero, 10 ns steps (`optran 0 0 0 10n 10u 0`) | fails | 15.7 s |
+| source stepping, then the transient (`optran 0 0 1`) | 24.5 s | fails |
+| Newton, gmin and source stepping, then the transient (`optran 1 1 1`) | 36 s | fails |
+| gmin stepping, then the transient (`optran 0 1 0`) | fails | fails |
+| 20 fixed source steps, then the transient (`optran 0 0 20`) | fails | fails |
+| transient with the supplies ramped in 2, 4 or 8 us | fails | 21 s (4 us) |
+
+A sign-off run with source stepping first lost 21 of its runs, at tt as well as at the cold fast
+points. A bench that tried a second method after the first failed would still leave the first
+failure's error lines in its log, which the sign-off counts as a failed run, so that was not
+kept.
+
+Fix: the gate share is back to a quarter of each node (the MIM takes the rest), and the operating
+point is found by the 10 us transient from zero with 10 ns steps, as in the first circuit. With
+that, the points above find their operating point (ac bench at fast, -40 C, 3.0 and 3.6 V, and at
+tt, 85 C, 3.0 V, `signoff sim signoff/aaf.toml ac --corner ...`). R_ref's rppd segments went from
+1.36 to 1.35 um to bring the typical back to about 1.5% low (-1.54% at 7.5 MHz, tt, 27 C, 3.3 V).
+The cost is a wider corner spread than with half the node in oxide, recorded with the crossings.
+
+The benches that ran an `op` before each `ac`, `noise` or loop-gain run (each of which finds its
+own operating point) no longer do, which halves their operating points.
