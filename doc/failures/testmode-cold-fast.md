@@ -14,29 +14,31 @@ Attempts, each on the tm bench at the fast corner:
 3. Gear with reltol relaxed to 1e-3 for the transient passed the 7.5 MHz band at -40 C, 3.0 V. It
    was not run at the other points in time, so it is not in the bench.
 
-Later attempts, after the first circuit's review (replica of four inverters a side, the mixer's
-common-mode reference in the fixture, no nodesets, gyrator extracted):
+Later attempts, after the first circuit's review (half of each node in gate oxide, a replica of
+four inverters a side, the mixer's common-mode reference in the fixture, no nodesets, the
+gyrator extracted):
 4. The bench's own transient operating point with 60 ns steps, the sequencer clocked for eight
    edges and the oscillation at reltol 1e-3 after 450 ns: at fast, -40 C, 3.0 V the first
    operating point stops ("Transient op failed, timestep too small", trouble with node vcm), with
    10 ns steps too (`signoff sim signoff/aaf.toml tm --corner fast --at temp=-40 --at vdd=3.0`).
 5. The operating point by source stepping, then the transient from where it stopped, as the
-   configuration now finds it for every other bench: the point is found, the 7.5 MHz band runs
-   through, and the transient of the 8.0 MHz band stops at 400.3 ns, 0.3 ns into the clock edge
+   configuration found it for a while: the point is found, the 7.5 MHz band runs through, and the transient of the 8.0 MHz band stops at 400.3 ns, 0.3 ns into the clock edge
    that sets osc_en, and at 1.94 us, both at vcm. At tt, 27 C, 3.3 V the same method stopped all
-   three bands at 300.3 ns, so the tm bench keeps its own transient operating point of attempt 4,
-   with which tt runs through.
+   three bands at 300.3 ns, so that method was not kept.
 6. A MIM decoupling capacitor on vcm in vcmref (2 pF and 0.5 pF), on a copy of the run of
    attempt 5: the 7.5 MHz band, which ran through without it, then stopped at 400.3 ns at vcm
    too. Not kept.
 
-Cause, as far as it is known: the cold fast-corner standard cells switch with edges that gear's
-step control cannot resolve at reltol 1e-4. The circuit itself oscillated and counted correctly
+Cause, as first read: the cold fast-corner standard cells switch with edges that gear's step
+control cannot resolve at reltol 1e-4. Attempts 4 to 6 point elsewhere. The circuit itself oscillated and counted correctly
 at every point where the simulator got through.
 
-Open: the point stays on the pending list for the rows testmode_7p5, testmode_8p0, testmode_8p5 and
-osc_start. Every stop is a Newton failure at any step size (6e-21 s) within a nanosecond of a
-logic edge, reported at vcm; the same deck stops at the same time on every run. It looks
-numerical rather than a fault of the circuit, which oscillates and counts where the simulator gets
-through. The next steps are a defined slew on the sequencer's outputs
-(the level shifters' inputs) and a look at the resistor model's (r3_cmc) behaviour at vcm.
+Closed: with the gate share back to a quarter of each node (failure note on the operating point
+from zero) and the tm bench finding its operating points as the configuration does, by the 10 us
+transient from zero with 10 ns steps, the run at fast, -40 C, 3.0 V goes through: test-mode error
+-0.08% at 7.5 MHz, -0.22% at 8.0 MHz and -0.34% at 8.5 MHz, amplitude 256 mV (`signoff sim
+signoff/aaf.toml tm --corner fast --at temp=-40 --at vdd=3.0 --at cload=1p --at cm_offset=0`,
+204 s). In the first circuit the stops came with the fixture's ideal follower cm0, which the
+mixer's common-mode reference has replaced; with half of each node in gate oxide they came in the
+operating point and at the logic's clock edges, as Newton failures at any step size (6e-21 s)
+with NaN on every node. The circuit itself oscillates and counts at every point.
