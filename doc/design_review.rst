@@ -121,11 +121,11 @@ whole circuit cases 11 to 13.
      - high
      - The fixture gives the input common mode the mixer's own reference: a 10 kOhm, 20 pF
        low-pass from vcm and an offset source, with the 500 ohm source resistors. The nodesets
-       written for Newton are gone. The operating point is found by source stepping first, and
-       by the transient from where the stepping stopped only where it fails. The start from zero
-       still fails on the twelve gate-share PMOS devices at some cold fast points, where no
-       single method of ngspice finds every point; those points stand in the pending list
-       (failure notes on the transient operating point).
+       written for Newton are gone. Half of each node in gate oxide made ngspice lose the
+       operating point from zero at cold fast points, so the gate share is back to a quarter.
+       A relative pivot threshold of 1e-2 keeps the transients through the logic's clock edges.
+       Runs that still give no figure stand in the pending list (failure notes on the operating
+       point from zero and on the test-mode run at fast and -40 C).
      - project rows fc_cm_offset and fc_typ_cm_offset (the mixer's common mode 100 mV above and
        below vcm); the mismatch rows and the test-mode rows over the whole grid
    * - 13

@@ -24,11 +24,14 @@ POINT = re.compile(r"temp_(-?[0-9.]+)_vdd_([0-9.]+)(?:_sample_([0-9]+))?$")
 
 
 def figures(folder):
+    # a bench with a post script prints its figures there, one without prints them in run.log
     post = folder / "post.log"
     if not post.is_file():
-        return None
+        post = folder / "run.log"
+        if not post.is_file():
+            return None
     found = {}
-    for line in post.read_text().splitlines():
+    for line in post.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
             found[match.group(1)] = match.group(2)

@@ -30,15 +30,25 @@ gyrator extracted):
    too. Not kept.
 
 Cause, as first read: the cold fast-corner standard cells switch with edges that gear's step
-control cannot resolve at reltol 1e-4. Attempts 4 to 6 point elsewhere. The circuit itself oscillated and counted correctly
+control cannot resolve at reltol 1e-4. Attempts 4 to 8 point elsewhere. The circuit itself oscillated and counted correctly
 at every point where the simulator got through.
 
-Closed: with the gate share back to a quarter of each node (failure note on the operating point
-from zero) and the tm bench finding its operating points as the configuration does, by the 10 us
-transient from zero with 10 ns steps, the run at fast, -40 C, 3.0 V goes through: test-mode error
--0.08% at 7.5 MHz, -0.22% at 8.0 MHz and -0.34% at 8.5 MHz, amplitude 256 mV (`signoff sim
-signoff/aaf.toml tm --corner fast --at temp=-40 --at vdd=3.0 --at cload=1p --at cm_offset=0`,
-204 s). In the first circuit the stops came with the fixture's ideal follower cm0, which the
-mixer's common-mode reference has replaced; with half of each node in gate oxide they came in the
-operating point and at the logic's clock edges, as Newton failures at any step size (6e-21 s)
-with NaN on every node. The circuit itself oscillates and counts at every point.
+7. The gate share back to a quarter of each node (failure note on the operating point from zero)
+   and the tm bench finding its operating points as the configuration does, by the 10 us
+   transient from zero with 10 ns steps: the run at fast, -40 C, 3.0 V goes through, test-mode
+   error -0.08% at 7.5 MHz, -0.22% at 8.0 MHz and -0.34% at 8.5 MHz, amplitude 256 mV (`signoff
+   sim signoff/aaf.toml tm --corner fast --at temp=-40 --at vdd=3.0 --at cload=1p --at
+   cm_offset=0`, 204 s). In the sign-off run of that revision, tm at tt, -40 C, 3.6 V and at slow,
+   -40 and 85 C, 3.0 V stopped instead, within a nanosecond of a clock edge.
+8. A relative pivot threshold of 1e-2 for every bench: those three points and the start-up run
+   at slow, -40 C, 3.0 V go through, and fast, -40 C, 3.0 V stops again, now 2.32 us into the
+   transient, in the part run at reltol 1e-3.
+
+Open: the point stays on the pending list for the rows testmode_7p5, testmode_8p0, testmode_8p5 and
+osc_start, with attempt 7 as the best figure. In the first circuit the stops came with the
+fixture's ideal follower cm0, which the mixer's common-mode reference has replaced; since then
+every stop is a Newton failure at any step size (6e-21 s) with NaN on every node, reported at
+vcm, which moves between points as the numerics change. The circuit itself oscillates and counts
+at every point where the simulator gets through. The next step is to find the device that first
+returns NaN, for example by running the failing point with the logic replaced by resistors to
+its levels, as was done for the operating point.

@@ -62,3 +62,10 @@ The cost is a wider corner spread than with half the node in oxide, recorded wit
 
 The benches that ran an `op` before each `ac`, `noise` or loop-gain run (each of which finds its
 own operating point) no longer do, which halves their operating points.
+
+With the quarter share, the sign-off run still lost eight runs: transients that stopped within a
+nanosecond of a logic clock edge (tm at tt, -40 C, 3.6 V and at slow, -40 and 85 C, 3.0 V; startup
+at slow, -40 C, 3.0 V), and the operating point of mismatch samples 2 and 3 at the fast corner
+(ac and hd3). A relative pivot threshold of 1e-2 (`pivrel`, default 1e-3) carries the four
+transients through (`signoff sim` of each at its point); it did not give the two fast samples an
+operating point, which stay in the pending list.
