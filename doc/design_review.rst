@@ -105,7 +105,7 @@ whole circuit cases 11 to 13.
      - high
      - Four unit inverters a side, R_ref a quarter, the probe current at ten units. 30
        fixed-seed samples of the tuning loop's block bench at tt (``make tuning-mismatch``) give
-       sigma of the replica's gm 0.83% of its mean. The typical is centred about 1.5% low. Half
+       sigma of the replica's gm 0.82% of its mean. The typical is centred about 1.5% low. Half
        of each node in hv gate oxide (±4% at the corners against the MIM's ±10%) narrowed the
        crossings further, but made ngspice lose the operating point at cold fast points, so the
        quarter share of case 1 stays.
@@ -139,7 +139,9 @@ whole circuit cases 11 to 13.
        frequency is counted over the last microsecond; the start-up transient ends at 20 us with
        100 ns steps. The planted tuning-amplifier fault is aimed at the start-up bench. The
        typical-corner benches of ``make`` run side by side.
-     - .ci/run prints its elapsed time and the time of each bench
+     - .ci/run prints its elapsed time and the time of each bench. On a clean clone the whole
+       of CI took 1585 s on 8 cores, with about 11,700 CPU-seconds of benches (tm 5,160, ac
+       3,100, hd3 1,020, the tuning-amplifier fault 350)
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -32,28 +32,32 @@ tout.
 
 ## Results
 
-Every figure comes from the schematic (every analog block at transistor level with estimated wire
-loads, the control logic as its synthesised standard-cell netlist at transistor level), none from
-an extracted layout or the model. They were made by `signoff run signoff/aaf.toml` of this
-revision over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at
-27 C), run through `.ci/run` on a clean clone. The test-mode figures, which that run's table leaves
-out because one point has none, are taken from the per-point results of the same bench.
+Every figure comes from the schematic with the gyrator core extracted: the two gyrators (L3 and
+L5) from their drawn layout, every other analog block at transistor level with estimated wire
+loads, and the control logic as its synthesised standard-cell netlist at transistor level. None
+comes from the model. They were made by `signoff run signoff/aaf.toml` of this revision, run through
+`.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1585 s elapsed on 8
+cores, about 11,700 CPU-seconds of benches), over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at 27 C), with five
+fixed-seed mismatch samples at each corner for the rows that say so. The datasheet gives the
+conditions, and "Crossings of transistor and passive corners" the crossings.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
-| cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -0.42 to +0.02% | tt, 85 C, 3.6 V |
-| cut-off error at every corner | within 20% | -13.8 to +16.4% | slow at 85 C (low), fast at 85 C (high) |
-| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.23 to 0.28% | 7.5 MHz, 3.6 V |
-| attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.4 dB | slow, 85 C |
-| HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -59.4 to -52.7 dBc | slow, -40 C, 3.0 V |
-| HD3 with mismatch, 5 fixed seeds a corner | at most -40 dBc | -59.5 to -52.2 dBc | slow |
-| test-mode error, f_osc times 1.9430 against the measured cut-off | within 3% | +0.03 to +0.42% on 11 of 12 corner points | slow, -40 C; the fast, -40 C, 3.0 V run stops (pending) |
-| test-mode amplitude, grown from the kick | at least 50 mV | 257 to 315 mV on 11 of 12 points | slow, -40 C, 3.0 V |
-| integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 125 to 153 uVrms | slow, 85 C |
-| power, both supplies, typical process | at most 23 mW | 9.0 to 17.5 mW | 85 C, 3.6 V |
-| tuning rail settled within 1%, from the start of a 10 us ramp | at most 50 us | 10.1 to 10.9 us | slow, 85 C |
-| tuning-loop phase margin, filter as load | at least 45 deg | 83.5 to 86.9 deg | fast, -40 C |
-| common-mode settling to 1 mV, slowest state node | at most 500 ns | 159 to 426 ns | slow, 85 C |
+| cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -1.92 to -1.46% | tt, -40 C, 3.6 V |
+| cut-off error at every corner | within 20% | -15.0 to +14.8% | slow, -40 C, 3.6 V |
+| cut-off error with mismatch, every corner | within 20% | -16.6 to +14.8% on 13 of 15 samples | slow; two fast samples give no figure (pending) |
+| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.35 to 0.37% | 8.5 MHz, 3.6 V |
+| attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.3 dB | slow, 85 C |
+| HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -68.4 to -58.3 dBc | slow, -40 C, 3.0 V |
+| HD3 with mismatch | at most -40 dBc | -72.7 to -56.8 dBc on 13 of 15 samples | slow; two fast samples give no figure (pending) |
+| test-mode error, f_osc times 1.9430 against the measured cut-off | within 3% | -0.19 to +0.48% on 11 of 12 corner points | slow, 85 C; fast, -40 C, 3.0 V gives no figure (pending) |
+| test-mode amplitude, grown from the kick | at least 50 mV | 240 to 300 mV on 11 of 12 points | slow, -40 C, 3.0 V |
+| integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 124 to 153 uVrms | slow, 85 C |
+| power, both supplies, typical process | at most 23 mW | 10.8 to 20.7 mW | 85 C, 3.6 V |
+| tuning rail settled within 1%, from the start of a 10 us ramp | at most 50 us | 6.9 to 9.7 us | slow, 85 C |
+| tuning-loop phase margin, filter as load | at least 45 deg | 64.0 to 79.4 deg | fast, -40 C, 3.0 V |
+| common-mode settling to 1 mV, slowest state node | at most 500 ns | 56 to 88 ns | slow, -40 C, 3.0 V |
+| gyrator resonance against 8.5 MHz / 1.9319 (`signoff run signoff/gyrator.toml`) | as locked | SIGNOFF PASS | extracted layout |
 | model, logic bench, logic flow rows | | not built yet (pending) | |
 
 ## Use
@@ -63,9 +67,10 @@ make        # netlist the cells, synthesise the logic, run the typical-corner be
 make test   # the measurement code's tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the build uses and calls `make test`. The project needs the `signoff`
-sign-off tool on the PATH, with ngspice, xschem and Yosys, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
+`.ci/run` installs what the build uses and calls `make test`, then prints the elapsed time and the
+time of each bench. `make crossings` runs the crossings of transistor and passive corners and
+writes their record. The project needs the `signoff` sign-off tool on the PATH, with ngspice,
+xschem, Yosys and the KLayout Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which lists every row not met and every
 part not built yet with its reason.
 
@@ -78,5 +83,9 @@ part not built yet with its reason.
 | rtl, syn | aaf_ctrl in SystemVerilog and its synthesis to the kit's cells |
 | benches | the ngspice testbenches, their fixture and post script |
 | aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation) |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review, failure notes |
+| layout | the gyrator core's KLayout script, its plot and the rule measurements (LU.b, wide-metal spacing) |
+| signoff | the sign-off configurations (aaf, gyrator), the locked limits and the pending list |
+| crossings | the configuration of the crossings of transistor and passive corners |
+| scripts | cell netlisting, the response plot and the crossings record (generators of committed files) |
+| tests | the measurement and rule tests, with their cases and the planted faults |
+| doc | datasheet, design review, crossings record, failure notes |

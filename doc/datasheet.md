@@ -52,44 +52,78 @@ counted on tout in the same run) and is kept in `aafmeas/testmode.py`.
 
 ## Characteristics
 
-All figures come from the schematic: every analog block at transistor level with estimated wire
-loads, and the control logic as its synthesised netlist of the kit's standard cells at transistor
-level. None comes from an extracted layout or from the model, which are not built yet. Each figure
-names the run that made it.
+The figures come from the schematic with the gyrator core extracted: every analog block at
+transistor level, the gyrators (L3 and L5) from their drawn layout with the parasitics that
+extraction finds, the other blocks with estimated wire loads, and the control logic as its
+synthesised netlist of the kit's standard cells at transistor level. None comes from the model,
+which is not built yet.
 
-Figures are the least and greatest over the run's grid: tt, slow (ss, wcs passives) and fast (ff,
-bcs passives) at 3.0 and 3.6 V and at -40 and 85 C, tt also at 27 C, as `signoff run
-signoff/aaf.toml` of this revision printed them.
+Figures are the least and greatest over the grid of `signoff run signoff/aaf.toml` of this
+revision, run through `.ci/run` on a clean clone: tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and 3.6 V and at -40 and
+85 C, tt also at 27 C, with the output load at 1 pF a side and the input common mode at vcm unless
+the condition says otherwise. Mismatch runs use five fixed seeds at each corner's own supply and
+temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 
 | parameter | condition | min | max | limit |
 |---|---|---|---|---|
-| cut-off error, 7.5 MHz | tt, all supplies and temperatures | -0.42% | -0.04% | within 6% |
-| cut-off error, 8.0 MHz | tt | -0.37% | +0.01% | within 6% |
-| cut-off error, 8.5 MHz | tt | -0.39% | +0.02% | within 6% |
-| cut-off error, every band | every corner | -13.8% | +16.4% | within 20% |
-| cut-off drift, -40 to 85 C | tt, 3.0 and 3.6 V | 0.23% | 0.28% | at most 5% |
-| attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.4 dB | at least 30 dB |
-| HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -59.4 dBc | -52.7 dBc | at most -40 dBc |
-| HD3 with mismatch, 5 fixed seeds | tt, slow, fast | -59.5 dBc | -52.2 dBc | at most -40 dBc |
-| output noise, 10 Hz to 8 MHz | 27 and 85 C, every corner | 125 uVrms | 153 uVrms | at most 400 uVrms |
-| power, vdd and vddd | tt | 9.0 mW | 17.5 mW | at most 23 mW |
-| tuning rail settled to 1% after a 10 us supply ramp | every corner | 10.1 us | 10.9 us | at most 50 us |
-| tuning-loop phase margin | every corner | 83.5 deg | 86.9 deg | at least 45 deg |
-| common-mode settling to 1 mV, slowest state node | every corner | 159 ns | 426 ns | at most 500 ns |
-| test-mode error (f_osc x 1.9430 against fc) | every corner but fast, -40 C, 3.0 V | +0.03% | +0.42% | within 3% |
-| test-mode amplitude, differential peak | every corner but fast, -40 C, 3.0 V | 257 mV | 315 mV | at least 50 mV |
+| cut-off error, every band | tt, all supplies and temperatures | -1.92% | -1.46% | within 6% |
+| cut-off error, every band | every corner | -15.0% | +14.8% | within 20% |
+| cut-off error with mismatch | tt, five samples | -3.22% | -1.43% | within 6% |
+| cut-off error with mismatch | every corner, 13 of 15 samples | -16.6% | +14.8% | within 20% |
+| cut-off error, input common mode 100 mV above and below vcm | every corner | -15.0% | +14.8% | within 20% |
+| cut-off error, load 0.9 and 1.1 pF a side | every corner | -15.1% | +14.9% | within 20% |
+| cut-off drift, -40 to 85 C | tt, 3.0 and 3.6 V | 0.35% | 0.37% | at most 5% |
+| attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.3 dB | at least 30 dB |
+| HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -68.4 dBc | -58.3 dBc | at most -40 dBc (stretch -46) |
+| HD3 with mismatch | tt, slow, fast, 13 of 15 samples | -72.7 dBc | -56.8 dBc | at most -40 dBc |
+| output noise, 10 Hz to 8 MHz | 27 and 85 C, every corner | 124 uVrms | 153 uVrms | at most 400 uVrms |
+| power, vdd and vddd | tt | 10.8 mW | 20.7 mW | at most 23 mW |
+| tuning rail settled to 1% after a 10 us supply ramp | every corner | 6.9 us | 9.7 us | at most 50 us |
+| tuning-loop phase margin | every corner | 64.0 deg | 79.4 deg | at least 45 deg |
+| common-mode settling to 1 mV, slowest state node | every corner | 56 ns | 88 ns | at most 500 ns |
+| test-mode error (f_osc x 1.9430 against fc) | 11 of the 12 corner points | -0.19% | +0.48% | within 3% |
+| test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.33% | +0.53% | within 3% |
+| test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
 
-The test-mode figures cover 11 of the 12 points. At fast, -40 C, 3.0 V ngspice stops with
-"timestep too small" as the sequencer switches, so that point has no figure and stands on the
-pending list (failure note "Test-mode run stops at fast and -40 C").
+Three groups of runs give no figure, and their rows stand in the pending list. At fast, -40 C,
+3.0 V ngspice stops 2.32 us into the test-mode transient (failure note "Test-mode run stops at
+fast and -40 C"). Mismatch samples 2 and 3 at the fast corner lose their operating point in the
+ac and HD3 benches (failure note "Operating point from zero lost at the fast corner"). Both are
+numerical stops, with NaN on every node, and not a circuit that fails to work.
+
+Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends
+the cut-off moves by -0.13% and +0.14% at tt, 3.3 V, 27 C, and the test-mode error stays within
+the figures above.
+
+Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
+fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
+a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
+1.8 percentage points.
+
+Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
+85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
+crossings`, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
+passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
+samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
+One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
+error there is -0.52 to +0.60%.
 
 ![Frequency response of the three bands](response.png)
 
-The plot is written by `scripts/plot_response.py` from the ac run at tt, 3.0 V, 27 C of the same sign-off run.
+The plot is written by `scripts/plot_response.py` from the ac run at tt, 3.0 V, 27 C of the same sign-off run (schematic, gyrator extracted).
+
+## Layout
+
+The gyrator core is drawn (layout/gyrator.py, 3325 um²): its four units of 48 sg13_hv devices,
+with the matched inverters interdigitated, dummies at the row ends, substrate and n-well ties and
+every port labelled on metal. `signoff run signoff/gyrator.toml` checks DRC and LVS, extracts it
+and simulates its resonance with the 8.5 MHz banks of x3 and n4. The other blocks are not drawn.
+
+![Gyrator core layout](gyrator_layout.png)
 
 ## Not yet covered
 
 The Verilog-A model and its comparison with the transistors, the logic's own testbench and its
-OpenROAD flow, the drawn and extracted gyrator, the four planted faults and runs at both ends of an
-output-load tolerance are not built yet. They stand in `signoff/pending` with their reasons. The
-crossings of transistor and passive corners (`make crossings`) have not been run yet.
+OpenROAD flow, and the planted faults for the gate-share capacitors and the sequencer order are not
+built yet. They stand in `signoff/pending` with their reasons, with the runs above that give no
+figure.

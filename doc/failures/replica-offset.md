@@ -22,3 +22,6 @@ given mm_ok=0, 20 samples each) split the spread into the replica inverters 0.98
 probe mirrors 0.18%, the 14 ladder units 0.11% and the amplifier, bias and vcmref together 0.08%.
 The ten-unit probe costs about 0.6 mA more from vt than the first replica. An offset common to the
 three probe outputs cancels, so the diode branch runs at two units to save current.
+
+With R_ref's rppd segments at 1.35 um in place of 1.36 um (to centre the typical), the same
+30 samples (`make tuning-mismatch`) give 0.82%.
