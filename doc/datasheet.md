@@ -48,7 +48,10 @@ then enables the negative-resistance cell with a 2-cycle kick, then enables tout
 
 The tester counts tout and divides by the fixed ratio f_osc/fc = 1/1.9430. The ratio was measured
 once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C; fc from the tm bench's .ac run and f_osc
-counted on tout in the same run) and is kept in `aafmeas/testmode.py`.
+counted on tout in the same run, schematic) in an earlier revision, and is kept in
+`aafmeas/testmode.py`. The error at tt, 27 C, 3.3 V is +0.11, +0.03 and -0.19% in the three bands
+(`signoff sim` of the tm bench with this revision's circuit before the pivot threshold was set,
+schematic with the gyrator extracted).
 
 ## Characteristics
 
@@ -85,6 +88,14 @@ temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 | test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.33% | +0.53% | within 3% |
 | test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
 
+The tightest margins of this run, with the limit: cut-off at every corner 5.0 points (-15.0%,
+slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1 points (-1.92%,
+-40 C, 3.6 V) and with tt mismatch 2.8 points (-3.22%, sample 3); attenuation 5.7 dB; HD3 18.3 dB
+(-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (+0.48%); amplitude 190 mV;
+noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V); settling of the rail 40 us; phase
+margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points.
+At the crossings the cut-off with mismatch comes within 1.9 points of its limit (below).
+
 Three groups of runs give no figure, and their rows stand in the pending list. At fast, -40 C,
 3.0 V ngspice stops 2.32 us into the test-mode transient (failure note "Test-mode run stops at
 fast and -40 C"). Mismatch samples 2 and 3 at the fast corner lose their operating point in the
@@ -102,7 +113,7 @@ a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples a
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings`, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
+crossings` of this revision, schematic with the gyrator extracted, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
 passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
 samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
 One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
@@ -114,12 +125,15 @@ The plot is written by `scripts/plot_response.py` from the ac run at tt, 3.0 V, 
 
 ## Layout
 
-The gyrator core is drawn (layout/gyrator.py, 3325 um²): its four units of 48 sg13_hv devices,
+The gyrator core is drawn (layout/gyrator.py; 3325 um² as `signoff run signoff/gyrator.toml`
+reports it): its four units of 48 sg13_hv devices,
 with the matched inverters interdigitated, dummies at the row ends, substrate and n-well ties and
 every port labelled on metal. `signoff run signoff/gyrator.toml` checks DRC and LVS, extracts it
 and simulates its resonance with the 8.5 MHz banks of x3 and n4. The other blocks are not drawn.
 
 ![Gyrator core layout](gyrator_layout.png)
+
+The picture is written by layout/plot_gyrator.py from the GDS that the build draws.
 
 ## Not yet covered
 
