@@ -9,9 +9,10 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 * its run state (osc_en at 400 ns), then stops
 .param rst_level={vddd} test_level={vddd} clk_level={vddd} clk_cycles=8
 
-* The 5 ns step limit holds the oscillator's frequency, which gear lowers as the step grows
-* (by 0.9% at 10 ns), and the fixed ratio was measured with it. The transient is started by
-* run, so that options changed while it is stopped apply when it resumes.
+* Gear lowers the oscillator's frequency as the step grows (by 0.9% at 10 ns). With the 5 ns
+* limit and reltol 1e-3 it still reads about 0.3% low against runs at reltol 1e-5, where the
+* fixed ratio was measured, so the test-mode error here sits about 0.3 points low. The transient
+* is started by run, so that options changed while it is stopped apply when it resumes.
 .tran 5n 2.5u
 
 .control

@@ -10,7 +10,7 @@ node capacitors. A quarter of each node capacitor is PMOS gate capacitance, whos
 moves against the MIM's, which keeps the untrimmed spread inside 20%. The gyrator core is drawn in
 KLayout (layout/gyrator.py), and the whole-filter benches simulate it as extracted.
 
-In test mode the middle inductor and its shunt capacitor become a resonator at fc/1.943, a
+In test mode the middle inductor and its shunt capacitor become a resonator at fc/1.937, a
 negative-resistance cell keeps it oscillating, and a buffer drives the frequency to the tester on
 tout.
 
@@ -50,7 +50,7 @@ conditions, and "Crossings of transistor and passive corners" the crossings.
 | attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.3 dB | slow, 85 C |
 | HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -68.4 to -58.3 dBc | slow, -40 C, 3.0 V |
 | HD3 with mismatch | at most -40 dBc | -72.7 to -56.8 dBc on 13 of 15 samples | slow; two fast samples give no figure (pending) |
-| test-mode error, f_osc times 1.9430 against the measured cut-off | within 3% | -0.19 to +0.48% on 11 of 12 corner points | slow, 85 C; fast, -40 C, 3.0 V gives no figure (pending) |
+| test-mode error, f_osc times 1.9374 against the measured cut-off | within 3% | -0.19 to +0.48% on 11 of 12 corner points | slow, 85 C; fast, -40 C, 3.0 V gives no figure (pending) |
 | test-mode amplitude, grown from the kick | at least 50 mV | 240 to 300 mV on 11 of 12 points | slow, -40 C, 3.0 V |
 | integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 124 to 153 uVrms | slow, 85 C |
 | power, both supplies, typical process | at most 23 mW | 10.8 to 20.7 mW | 85 C, 3.6 V |

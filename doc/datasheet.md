@@ -22,7 +22,7 @@ the MIM corner, which narrows the untrimmed spread of the cut-off. Two banks of 
 devices to ground, lower the cut-off from 8.5 to 8.0 and 7.5 MHz.
 
 In test mode the control logic closes two switches that short nodes n2 and x5 differentially. The
-middle inductor and its node capacitor then ring at about fc/1.943. A current-starved unit of reversed
+middle inductor and its node capacitor then ring at about fc/1.937. A current-starved unit of reversed
 polarity on n4 supplies negative conductance, a small current kick starts the oscillation, and a
 buffer squares it onto tout.
 
@@ -46,12 +46,13 @@ then enables the negative-resistance cell with a 2-cycle kick, then enables tout
 
 ## Test mode
 
-The tester counts tout and divides by the fixed ratio f_osc/fc = 1/1.9430. The ratio was measured
+The tester counts tout and divides by the fixed ratio f_osc/fc = 1/1.9374. The ratio was measured
 once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C; fc from the tm bench's .ac run and f_osc
-counted on tout in the same run, schematic) in an earlier revision, and is kept in
-`aafmeas/testmode.py`. The error at tt, 27 C, 3.3 V is +0.11, +0.03 and -0.19% in the three bands
-(`signoff sim` of the tm bench with this revision's circuit before the pivot threshold was set,
-schematic with the gyrator extracted).
+counted on tout in the same run, gyrator extracted), with the oscillation run to convergence: gear
+at reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370. It is kept in
+`aafmeas/testmode.py`. The tm bench runs the oscillation with gear at reltol 1e-3, which reads the
+frequency about 0.3% low, so the test-mode errors below sit about 0.3 points low against what a
+tester would count.
 
 ## Characteristics
 
@@ -84,7 +85,7 @@ temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 | tuning rail settled to 1% after a 10 us supply ramp | every corner | 6.9 us | 9.7 us | at most 50 us |
 | tuning-loop phase margin | every corner | 64.0 deg | 79.4 deg | at least 45 deg |
 | common-mode settling to 1 mV, slowest state node | every corner | 56 ns | 88 ns | at most 500 ns |
-| test-mode error (f_osc x 1.9430 against fc) | 11 of the 12 corner points | -0.19% | +0.48% | within 3% |
+| test-mode error (f_osc x 1.9374 against fc) | 11 of the 12 corner points | -0.19% | +0.48% | within 3% |
 | test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.33% | +0.53% | within 3% |
 | test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
 

@@ -44,11 +44,27 @@ at every point where the simulator got through.
    at slow, -40 C, 3.0 V go through, and fast, -40 C, 3.0 V stops again, now 2.32 us into the
    transient, in the part run at reltol 1e-3.
 
-Open: the point stays on the pending list for the rows testmode_7p5, testmode_8p0, testmode_8p5 and
-osc_start, with attempt 7 as the best figure. In the first circuit the stops came with the
-fixture's ideal follower cm0, which the mixer's common-mode reference has replaced; since then
-every stop is a Newton failure at any step size (6e-21 s) with NaN on every node, reported at
-vcm, which moves between points as the numerics change. The circuit itself oscillates and counts
-at every point where the simulator gets through. The next step is to find the device that first
-returns NaN, for example by running the failing point with the logic replaced by resistors to
-its levels, as was done for the operating point.
+9. The oscillation on the trapezoidal rule (the sequencer kept on gear): the failing point runs
+   through, and fast, -40 C, 3.6 V and all four slow points too. tt, -40 C and 85 C, 3.0 V then
+   stopped, 1.34 and 1.48 us into the 7.5 MHz band (`signoff sim` of the tm bench at each corner's
+   four points).
+10. Each stop since attempt 7 falls on a zero crossing of the oscillation, where the test
+    buffer's comparator flips. Its stage-to-stage nodes a1 to b4, z, d1 and d2 carried no wiring
+    estimate. On copies of the three failing runs, 3 fF on each of them carried every one through,
+    with gear and with the trapezoidal rule, while the copy without it stopped again at 1.34 us.
+    In the whole sign-off run with both changes, fast, -40 C, 3.6 V then stopped at 1.81 us, again
+    on a zero crossing, and slow with a 0.9 pF load stopped at 150 ns inside a standard cell of
+    the sequencer. Neither change was kept.
+
+The gear runs also showed a bias in the figure. At the tm bench's 5 ns limit and reltol 1e-3,
+gear reads the frequency 0.3% low against runs at reltol 1e-5, and the trapezoidal rule at
+reltol 1e-4 agrees with those within 0.04%. The fixed ratio had been measured with the bench's
+own settings (1.9430). It is now taken from the converged runs on the typical schematic at
+8.0 MHz, 1.9374 (gear at reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave
+1.9370), because the tester sees the circuit and not the integration. The bench's test-mode
+error therefore reads about 0.3 points low.
+
+Open: fast, -40 C, 3.0 V stays on the pending list for the rows testmode_7p5, testmode_8p0,
+testmode_8p5 and osc_start, with attempt 7 as the best figure. Which point stops follows the
+step sequence, and every stop comes at a comparator flip, but the device that first returns NaN
+is not found.

@@ -69,3 +69,28 @@ at slow, -40 C, 3.0 V), and the operating point of mismatch samples 2 and 3 at t
 (ac and hd3). A relative pivot threshold of 1e-2 (`pivrel`, default 1e-3) carries the four
 transients through (`signoff sim` of each at its point); it did not give the two fast samples an
 operating point, which stay in the pending list.
+
+Later attempts on the two fast samples, each on an operating-point-only copy of the ac bench's
+run at ff, 3.6 V, 85 C, mismatch seeds 2 and 3 (seed 1 as a control, which passes in 20 s):
+
+| method | seed 2 | seed 3 |
+|---|---|---|
+| transient from zero, 10 ns steps (the configuration) | fails, 147 s | fails |
+| the same with 5 ns steps | 29 s | 28 s |
+| the same with 2 ns steps | 68 s | fails, 180 s |
+| the same with 1 ns steps | 113 s | 116 s |
+| 10 ns steps with the supplies ramped in 2 or 5 us | 18 s | fails |
+| Newton from zero first, then the transient (`optran 1 0 0`) | fails | fails |
+| the trapezoidal rule for the transient | fails | fails |
+| 3 fF of wiring on every node of the bias, negative-resistance cell, tuning amplifier, level shifter and test buffer that had none | fails | fails |
+
+Whether a point converges follows the step sequence and not any one setting, so no method
+was taken over from these copies. A `tran 10n 10u uic` of the same decks stops at the first
+step at every fast sample, seed 1 too. It runs through with the gate share replaced by linear
+capacitors, with the pass device replaced by 200 ohm, or with vt held by an ideal source, and
+it stops with the pass device at a quarter of its width, with the gate share on its own supply
+at 2.6, 3.6 or 4.6 V, and with KLU in place of the sparse solver. A capacitor bank on its own
+with ideal drive runs through. So the failure needs the gate share and the rail that the pass
+device charges together. It is still not located at one device. The rows fc_mismatch_7p5,
+fc_mismatch_8p0, fc_mismatch_8p5 and hd3_mismatch stay on the pending list, met by the 13
+samples that simulate.
