@@ -140,8 +140,8 @@ whole circuit cases 11 to 13.
        100 ns steps. The planted tuning-amplifier fault is aimed at the start-up bench. The
        typical-corner benches of ``make`` run side by side.
      - .ci/run prints its elapsed time and the time of each bench. On a clean clone the whole
-       of CI took 1585 s on 8 cores, with about 11,700 CPU-seconds of benches (tm 5,160, ac
-       3,100, hd3 1,020, the tuning-amplifier fault 350)
+       of CI took 1482 s on 8 cores, with about 11,000 CPU-seconds of benches (tm 5,040, ac
+       2,650, hd3 1,050, the tuning-amplifier fault 340)
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -36,8 +36,8 @@ Every figure comes from the schematic with the gyrator core extracted: the two g
 L5) from their drawn layout, every other analog block at transistor level with estimated wire
 loads, and the control logic as its synthesised standard-cell netlist at transistor level. None
 comes from the model. They were made by `signoff run signoff/aaf.toml` of this revision, run through
-`.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1585 s elapsed on 8
-cores, about 11,700 CPU-seconds of benches), over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at 27 C), with five
+`.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1482 s elapsed on 8
+cores, about 11,000 CPU-seconds of benches), over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at 27 C), with five
 fixed-seed mismatch samples at each corner for the rows that say so. The datasheet gives the
 conditions, and "Crossings of transistor and passive corners" the crossings.
 
@@ -50,7 +50,7 @@ conditions, and "Crossings of transistor and passive corners" the crossings.
 | attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.3 dB | slow, 85 C |
 | HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -68.4 to -58.3 dBc | slow, -40 C, 3.0 V |
 | HD3 with mismatch | at most -40 dBc | -72.7 to -56.8 dBc on 13 of 15 samples | slow; two fast samples give no figure (pending) |
-| test-mode error, f_osc times 1.9374 against the measured cut-off | within 3% | -0.19 to +0.48% on 11 of 12 corner points | slow, 85 C; fast, -40 C, 3.0 V gives no figure (pending) |
+| test-mode error, f_osc times 1.9374 against the measured cut-off | within 3% | -0.48 to +0.19% on 11 of 12 corner points | fast, -40 C, 3.6 V; fast, -40 C, 3.0 V gives no figure (pending) |
 | test-mode amplitude, grown from the kick | at least 50 mV | 240 to 300 mV on 11 of 12 points | slow, -40 C, 3.0 V |
 | integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 124 to 153 uVrms | slow, 85 C |
 | power, both supplies, typical process | at most 23 mW | 10.8 to 20.7 mW | 85 C, 3.6 V |

@@ -36,18 +36,18 @@ Rows that apply at the crossing:
 
 | temp (C) | vdd (V) | f_osc_7p5_mhz | tm_err_7p5_pct | f_osc_8p0_mhz | tm_err_8p0_pct | f_osc_8p5_mhz | tm_err_8p5_pct | osc_amp_mv |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 3 | 4.50448 | -0.188465 | 4.79111 | -0.352107 | 5.07713 | -0.457128 | 265.17 |
-| -40 | 3.6 | 4.49859 | -0.227458 | 4.78477 | -0.37269 | 5.06837 | -0.515258 | 294.944 |
-| 85 | 3 | 4.52759 | 0.0187278 | 4.81716 | -0.174297 | 5.10452 | -0.313921 | 285.491 |
-| 85 | 3.6 | 4.51731 | -0.0498764 | 4.8051 | -0.243218 | 5.09257 | -0.343639 | 312.269 |
+| -40 | 3 | 4.50448 | -0.476136 | 4.79111 | -0.639307 | 5.07713 | -0.744024 | 265.17 |
+| -40 | 3.6 | 4.49859 | -0.515016 | 4.78477 | -0.65983 | 5.06837 | -0.801987 | 294.944 |
+| 85 | 3 | 4.52759 | -0.26954 | 4.81716 | -0.462009 | 5.10452 | -0.601231 | 285.491 |
+| 85 | 3.6 | 4.51731 | -0.337947 | 4.8051 | -0.530731 | 5.09257 | -0.630862 | 312.269 |
 
 Rows that apply at the crossing:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | at least -3, at most 3 | -0.22746 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.22746 | 0.018728 | met on the schematic |
-| test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | at least -3, at most 3 | -0.37269 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.37269 | -0.1743 | met on the schematic |
-| test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | at least -3, at most 3 | -0.51526 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.51526 | -0.31392 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | at least -3, at most 3 | -0.51502 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.51502 | -0.26954 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | at least -3, at most 3 | -0.65983 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.65983 | -0.46201 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | at least -3, at most 3 | -0.80199 | % | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.80199 | -0.60123 | met on the schematic |
 | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 | 265.17 | mV | ss_fast_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.0 | 265.17 | 312.27 | met on the schematic |
 
 ### startup (run build/crossings/startup-ss_fast_passives)
@@ -164,18 +164,18 @@ Rows that apply at the crossing:
 
 | temp (C) | vdd (V) | f_osc_7p5_mhz | tm_err_7p5_pct | f_osc_8p0_mhz | tm_err_8p0_pct | f_osc_8p5_mhz | tm_err_8p5_pct | osc_amp_mv |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 3 | 3.24238 | 0.568613 | 3.46233 | 0.585549 | 3.67341 | 0.330083 | 231.077 |
-| -40 | 3.6 | 3.24008 | 0.574494 | 3.45798 | 0.539172 | 3.67464 | 0.444333 | 257.974 |
-| 85 | 3 | 3.24502 | 0.601058 | 3.45971 | 0.432415 | 3.67653 | 0.314646 | 254.571 |
-| 85 | 3.6 | 3.24232 | 0.583389 | 3.4576 | 0.446367 | 3.67153 | 0.260331 | 277.855 |
+| -40 | 3 | 3.24238 | 0.27876 | 3.46233 | 0.295647 | 3.67341 | 0.0409175 | 231.077 |
+| -40 | 3.6 | 3.24008 | 0.284624 | 3.45798 | 0.249404 | 3.67464 | 0.154839 | 257.974 |
+| 85 | 3 | 3.24502 | 0.311112 | 3.45971 | 0.142955 | 3.67653 | 0.0255255 | 254.571 |
+| 85 | 3.6 | 3.24232 | 0.293493 | 3.4576 | 0.156867 | 3.67153 | -0.0286336 | 277.855 |
 
 Rows that apply at the crossing:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | at least -3, at most 3 | 0.60106 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=85.0 vdd=3.0 | 0.56861 | 0.60106 | met on the schematic |
-| test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | at least -3, at most 3 | 0.58555 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.0 | 0.43241 | 0.58555 | met on the schematic |
-| test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | at least -3, at most 3 | 0.44433 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | 0.26033 | 0.44433 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | at least -3, at most 3 | 0.31111 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=85.0 vdd=3.0 | 0.27876 | 0.31111 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | at least -3, at most 3 | 0.29565 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.0 | 0.14295 | 0.29565 | met on the schematic |
+| test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | at least -3, at most 3 | 0.15484 | % | ff_slow_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.6 | -0.028634 | 0.15484 | met on the schematic |
 | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 | 231.08 | mV | ff_slow_passives cload=1p cm_offset=0.0 temp=-40.0 vdd=3.0 | 231.08 | 277.86 | met on the schematic |
 
 ### startup (run build/crossings/startup-ff_slow_passives)

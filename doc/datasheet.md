@@ -85,14 +85,14 @@ temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 | tuning rail settled to 1% after a 10 us supply ramp | every corner | 6.9 us | 9.7 us | at most 50 us |
 | tuning-loop phase margin | every corner | 64.0 deg | 79.4 deg | at least 45 deg |
 | common-mode settling to 1 mV, slowest state node | every corner | 56 ns | 88 ns | at most 500 ns |
-| test-mode error (f_osc x 1.9374 against fc) | 11 of the 12 corner points | -0.19% | +0.48% | within 3% |
-| test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.33% | +0.53% | within 3% |
+| test-mode error (f_osc x 1.9374 against fc) | 11 of the 12 corner points | -0.48% | +0.19% | within 3% |
+| test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.62% | +0.24% | within 3% |
 | test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
 
 The tightest margins of this run, with the limit: cut-off at every corner 5.0 points (-15.0%,
 slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1 points (-1.92%,
 -40 C, 3.6 V) and with tt mismatch 2.8 points (-3.22%, sample 3); attenuation 5.7 dB; HD3 18.3 dB
-(-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (+0.48%); amplitude 190 mV;
+(-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (-0.48%); amplitude 190 mV;
 noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V); settling of the rail 40 us; phase
 margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points.
 At the crossings the cut-off with mismatch comes within 1.9 points of its limit (below).
@@ -118,7 +118,7 @@ crossings` of this revision, schematic with the gyrator extracted, not part of C
 passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
 samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
 One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
-error there is -0.52 to +0.60%.
+error there is -0.80 to +0.31% (the same record, with the present ratio).
 
 ![Frequency response of the three bands](response.png)
 
