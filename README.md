@@ -35,8 +35,8 @@ tout.
 Every figure comes from the schematic with the gyrator core extracted: the two gyrators (L3 and
 L5) from their drawn layout, every other analog block at transistor level with estimated wire
 loads, and the control logic as its synthesised standard-cell netlist at transistor level. None
-comes from the model. They were made by `signoff run signoff/aaf.toml` of this revision, run through
-`.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1482 s elapsed on 8
+comes from the model. They were made by `signoff run signoff/aaf.toml` of dabe416 (the circuit and benches of this
+revision), run through `.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1482 s elapsed on 8
 cores, about 11,000 CPU-seconds of benches), over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at 27 C), with five
 fixed-seed mismatch samples at each corner for the rows that say so. The datasheet gives the
 conditions, and "Crossings of transistor and passive corners" the crossings.

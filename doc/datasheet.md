@@ -48,8 +48,10 @@ then enables the negative-resistance cell with a 2-cycle kick, then enables tout
 
 The tester counts tout and divides by the fixed ratio f_osc/fc = 1/1.9374. The ratio was measured
 once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C; fc from the tm bench's .ac run and f_osc
-counted on tout in the same run, gyrator extracted), with the oscillation run to convergence: gear
-at reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370. It is kept in
+counted on tout in the same run, gyrator extracted). The runs were copies of the tm bench's deck
+from `signoff sim signoff/aaf.toml tm --corner tt --at temp=27 --at vdd=3.3 --at cload=1p --at
+cm_offset=0 --samples 0` on dabe416's circuit, with the oscillation run to convergence: gear at
+reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370. It is kept in
 `aafmeas/testmode.py`. The tm bench runs the oscillation with gear at reltol 1e-3, which reads the
 frequency about 0.3% low, so the test-mode errors below sit about 0.3 points low against what a
 tester would count.
@@ -62,8 +64,8 @@ extraction finds, the other blocks with estimated wire loads, and the control lo
 synthesised netlist of the kit's standard cells at transistor level. None comes from the model,
 which is not built yet.
 
-Figures are the least and greatest over the grid of `signoff run signoff/aaf.toml` of this
-revision, run through `.ci/run` on a clean clone: tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and 3.6 V and at -40 and
+Figures are the least and greatest over the grid of `signoff run signoff/aaf.toml` of dabe416
+(the circuit and benches of this revision), run through `.ci/run` on a clean clone: tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and 3.6 V and at -40 and
 85 C, tt also at 27 C, with the output load at 1 pF a side and the input common mode at vcm unless
 the condition says otherwise. Mismatch runs use five fixed seeds at each corner's own supply and
 temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
@@ -95,7 +97,8 @@ slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1
 (-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (-0.48%); amplitude 190 mV;
 noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V); settling of the rail 40 us; phase
 margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points.
-At the crossings the cut-off with mismatch comes within 1.9 points of its limit (below).
+At the crossings the cut-off with mismatch comes within 1.9 points of its limit, the test-mode
+error within 2.2 points (-0.80%) and the amplitude 181 mV above its limit (below).
 
 Three groups of runs give no figure, and their rows stand in the pending list. At fast, -40 C,
 3.0 V ngspice stops 2.32 us into the test-mode transient (failure note "Test-mode run stops at
@@ -114,11 +117,11 @@ a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples a
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of this revision, schematic with the gyrator extracted, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
+crossings` of dabe416, schematic with the gyrator extracted, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
 passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
 samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
 One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
-error there is -0.80 to +0.31% (the same record, with the present ratio).
+error there is -0.80 to +0.31%, and the amplitude 231 to 312 mV.
 
 ![Frequency response of the three bands](response.png)
 

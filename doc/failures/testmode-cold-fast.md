@@ -65,6 +65,7 @@ own settings (1.9430). It is now taken from the converged runs on the typical sc
 error therefore reads about 0.3 points low.
 
 Open: fast, -40 C, 3.0 V stays on the pending list for the rows testmode_7p5, testmode_8p0,
-testmode_8p5 and osc_start, with attempt 7 as the best figure. Which point stops follows the
+testmode_8p5 and osc_start. The best figure is attempt 9 (its run at fast, -40 C, 3.0 V with the
+post script rerun at the present ratio): +0.31, +0.00 and -0.20%, 259 mV. Which point stops follows the
 step sequence, and every stop comes at a comparator flip, but the device that first returns NaN
 is not found.
