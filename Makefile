@@ -13,17 +13,25 @@ export TMPDIR := /tmp
 
 all: typical
 
-netlists: cells ctrl
+netlists: cells ctrl model
 
 cells: $(CELL_NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $*
 
+# behavioural model, compiled for ngspice
+.PHONY: model
+model: build/model/aaf.osdi
+
+build/model/aaf.osdi: model/aaf.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # gyrator holds four ota units, so it is netlisted again when the unit changes
 build/cells/gyrator.spice: cells/ota.sch
 
--include mk/ctrl.mk
+-include $(sort $(wildcard mk/*.mk))
 
 # gyrator core layout, drawn from the kit's PCells, and its picture
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
@@ -41,7 +49,7 @@ signoff: build/layout/gyrator.gds
 
 # Python packages that the measurement code and its tests import
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 # each bench once at tt, 3.3 V, 27 C, side by side on the machine's cores, then the table of
 # what they print
@@ -93,6 +101,17 @@ $(CROSSING_RUNS): crossing-%:
 # spread of the gm that the tuning loop sets, 30 fixed-seed samples at tt, recorded in the datasheet
 tuning-mismatch: netlists
 	signoff sim benches/blocks/tuning.toml tune --corner tt --samples 30 --out build/tuning-mismatch
+
+# Records from the model, too long for CI: HD3 against amplitude and the response with its group
+# delay at tt, 3.3 V, 27 C, written into doc/model_records.md and doc/hd3.png
+RECORDS_POINT := tt_cload_1p_cm_offset_0.0_temp_27.0_vdd_3.3
+.PHONY: model-records
+model-records: deps netlists build/layout/gyrator.gds
+	rm -rf build/model-records
+	signoff sim benches/blocks/records.toml records --corner tt --at temp=27 --at vdd=3.3 --at cload=1p \
+	    --at cm_offset=0 --samples 0 --out build/model-records
+	$(PYTHON) scripts/model_records.py build/model-records/spec/records/$(RECORDS_POINT) \
+	    "make model-records of $$(git rev-parse --short HEAD)"
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -10,6 +10,8 @@ T {two halves with swapped plates so both sides carry the same bottom-plate load
 T {PMOS gate share in strong inversion: its oxide corner moves against the MIM} 0 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=p}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=n}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=gp}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=gn}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=sa}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=sb}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
@@ -23,17 +25,17 @@ C {lab_pin.sym} 150 -30 0 0 {name=lb2a lab=n}
 C {lab_pin.sym} 150 30 0 0 {name=lb2b lab=p}
 T {base, top plate on n} 110 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MG1 l=lgate w=wgate ng=nggate m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=lg1g lab=p}
+C {lab_pin.sym} 280 0 0 0 {name=lg1g lab=gp}
 C {lab_pin.sym} 320 -30 0 0 {name=lg1s lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=lg1b lab=vdd}
 C {lab_pin.sym} 320 30 0 0 {name=lg1d lab=vdd}
-T {gate share, p side} 260 50 0 0 0.2 0.2 {}
+T {gate share, p side, on gp} 260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 0 0 0 {name=MG2 l=lgate w=wgate ng=nggate m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 0 0 0 {name=lg2g lab=n}
+C {lab_pin.sym} 430 0 0 0 {name=lg2g lab=gn}
 C {lab_pin.sym} 470 -30 0 0 {name=lg2s lab=vdd}
 C {lab_pin.sym} 470 0 0 0 {name=lg2b lab=vdd}
 C {lab_pin.sym} 470 30 0 0 {name=lg2d lab=vdd}
-T {gate share, n side} 410 50 0 0 0.2 0.2 {}
+T {gate share, n side, on gn} 410 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CA1 model=cap_cmim w=wa l=wa m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=la1a lab=p}
 C {lab_pin.sym} 0 230 0 0 {name=la1b lab=ap}

@@ -17,8 +17,12 @@ L 4 40 -20 60 -20 {}
 L 4 40 20 60 20 {}
 L 4 -20 -60 -20 -40 {}
 L 4 -20 40 -20 60 {}
+L 4 20 -60 20 -40 {}
+L 4 20 40 20 60 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=p dir=inout}
 B 5 -62.5 17.5 -57.5 22.5 {name=n dir=inout}
+B 5 17.5 -62.5 22.5 -57.5 {name=gp dir=inout}
+B 5 17.5 57.5 22.5 62.5 {name=gn dir=inout}
 B 5 57.5 -22.5 62.5 -17.5 {name=sa dir=in}
 B 5 57.5 17.5 62.5 22.5 {name=sb dir=in}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=vdd dir=inout}

@@ -40,12 +40,12 @@ xwoutn outn vss cparasitic C=6f
 xiso2 n2p n2n iso vss isosw
 xiso5 x5p x5n iso vss isosw
 
-* node capacitors
-xc1 x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
-xc2 n2p n2n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
-xc3 x3p x3n sa sb vdd vss capbank wbase=41.4u lbase=41.4u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
-xc4 n4p n4n sa sb vdd vss capbank wbase=41.3u lbase=41.3u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
-xc5 x5p x5n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
-xc6 outp outn sa sb vdd vss capbank wbase=15.6u lbase=15.6u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+* node capacitors, gate share on its own pins gp and gn
+xc1 x1p x1n x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+xc2 n2p n2n n2p n2n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc3 x3p x3n x3p x3n sa sb vdd vss capbank wbase=41.4u lbase=41.4u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc4 n4p n4n n4p n4n sa sb vdd vss capbank wbase=41.3u lbase=41.3u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
+xc5 x5p x5n x5p x5n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
+xc6 outp outn outp outn sa sb vdd vss capbank wbase=15.6u lbase=15.6u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
 
 .ends aaf_core

@@ -1,15 +1,8 @@
 * aaf_top: the filter with its tuning loop, test-mode oscillator and control logic
 
 .include aaf_core.spice
+.include aaf_tune.spice
 .include ../build/ctrl/aaf_ctrl.spice
-
-* tuning loop: bias, common-mode reference, replica and amplifier
-.subckt aaf_tune vdd vss vt vcm nb pb gate
-xbias vdd vss nb pb bias
-xvcm vt vcm vss vcmref
-xrep vt vcm nb ep en vss replica
-xamp vdd vss ep en gate pb tuneamp
-.ends aaf_tune
 
 * everything the loop drives: pass device, ladder, logic, level shifters, test mode
 .subckt aaf_body vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate

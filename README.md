@@ -41,6 +41,8 @@ cores, about 11,000 CPU-seconds of benches), over its whole grid (tt, slow and f
 fixed-seed mismatch samples at each corner for the rows that say so. The datasheet gives the
 conditions, and "Crossings of transistor and passive corners" the crossings.
 
+<!-- characteristics: begin -->
+
 | figure | limit | result | worst case |
 |---|---|---|---|
 | cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -1.92 to -1.46% | tt, -40 C, 3.6 V |
@@ -59,6 +61,8 @@ conditions, and "Crossings of transistor and passive corners" the crossings.
 | common-mode settling to 1 mV, slowest state node | at most 500 ns | 56 to 88 ns | slow, -40 C, 3.0 V |
 | gyrator resonance against 8.5 MHz / 1.9319 (`signoff run signoff/gyrator.toml`) | as locked | SIGNOFF PASS | extracted layout |
 | model, logic bench, logic flow rows | | not built yet (pending) | |
+
+<!-- characteristics: end -->
 
 ## Use
 
@@ -82,10 +86,10 @@ part not built yet with its reason.
 | netlist | aaf_core (the ladder) and aaf_top, hand-written SPICE |
 | rtl, syn | aaf_ctrl in SystemVerilog and its synthesis to the kit's cells |
 | benches | the ngspice testbenches, their fixture and post script |
-| aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation) |
+| aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation) and the tester's count of tout turned into the cut-off (`python3 -m aafmeas --help`) |
 | layout | the gyrator core's KLayout script, its plot and the rule measurements (LU.b, wide-metal spacing) |
 | signoff | the sign-off configurations (aaf, gyrator), the locked limits and the pending list |
 | crossings | the configuration of the crossings of transistor and passive corners |
-| scripts | cell netlisting, the response plot and the crossings record (generators of committed files) |
+| scripts | cell netlisting, the characteristics tables, the response, test-mode and HD3 plots and the crossings record (generators of committed files) |
 | tests | the measurement and rule tests, with their cases and the planted faults |
 | doc | datasheet, design review, crossings record, failure notes |

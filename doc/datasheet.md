@@ -70,6 +70,8 @@ Figures are the least and greatest over the grid of `signoff run signoff/aaf.tom
 the condition says otherwise. Mismatch runs use five fixed seeds at each corner's own supply and
 temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 
+<!-- characteristics: begin -->
+
 | parameter | condition | min | max | limit |
 |---|---|---|---|---|
 | cut-off error, every band | tt, all supplies and temperatures | -1.92% | -1.46% | within 6% |
@@ -90,6 +92,8 @@ temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
 | test-mode error (f_osc x 1.9374 against fc) | 11 of the 12 corner points | -0.48% | +0.19% | within 3% |
 | test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.62% | +0.24% | within 3% |
 | test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
+
+<!-- characteristics: end -->
 
 The tightest margins of this run, with the limit: cut-off at every corner 5.0 points (-15.0%,
 slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1 points (-1.92%,
