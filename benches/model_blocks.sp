@@ -48,6 +48,11 @@ set num_threads=1
 set wr_singlescale
 option numdgt=8
 
+* The transient operating point runs for 3 us here in place of the configuration's 10 us. These
+* blocks hold no logic, and the parameters agreed with the 10 us ones within 1e-5 at tt and at
+* the slow and fast corners' -40 C, 3.0 V and 85 C, 3.6 V points.
+optran 0 0 0 10n 3u 0
+
 * Admittances at 8 MHz. A driven probe's i() is the current into the block, negated.
 op
 print v(vt) v(vcm)

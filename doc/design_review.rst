@@ -65,8 +65,9 @@ whole circuit cases 11 to 13.
      - high
      - The sequencer and its synchroniser are cleared asynchronously while rst_n or test is low,
        and only the release is synchronised.
-     - the logic bench (not built yet, listed as pending) with test lowered while the clock is
-       stopped and a power-up with no clock
+     - row logic_bench: the logic testbench lowers test and rst_n at every stage of the
+       sequence with the clock running and stopped, and powers up with no clock, on the RTL and
+       on the gate netlist; the planted fault sequencer_order
    * - 7
      - The oscillator row passes on a dying kick. With 1% of G too little negative conductance the
        kick decays with a 7 us time constant and still reads above 50 mV three microseconds later.

@@ -55,6 +55,11 @@ at every point where the simulator got through.
     In the whole sign-off run with both changes, fast, -40 C, 3.6 V then stopped at 1.81 us, again
     on a zero crossing, and slow with a 0.9 pF load stopped at 150 ns inside a standard cell of
     the sequencer. Neither change was kept.
+11. A source impedance of 1 kOhm in series with each logic pin of the fixture (clk, rst_n, test,
+    bw1, bw0), about a small standard-cell buffer's output, with the 1 ns edges kept. In the tm
+    bench at every corner's five points, fast, -40 C, 3.0 V then stopped in two bands (0.52 and
+    1.82 us), fast, -40 C, 3.6 V in all three, and tt at 27 C, 3.3 V and at -40 C, 3.6 V in one
+    each, all with trouble at vcm. The fixture went back to its ideal logic sources.
 
 The gear runs also showed a bias in the figure. At the tm bench's 5 ns limit and reltol 1e-3,
 gear reads the frequency 0.3% low against runs at reltol 1e-5, and the trapezoidal rule at
