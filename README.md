@@ -72,9 +72,13 @@ make test   # the measurement code's tests, then signoff run on every configurat
 ```
 
 `.ci/run` installs what the build uses and calls `make test`, then prints the elapsed time and the
-time of each bench. `make crossings` runs the crossings of transistor and passive corners and
-writes their record. The project needs the `signoff` sign-off tool on the PATH, with ngspice,
-xschem, Yosys and the KLayout Python module, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
+time of each bench. Longer runs are make targets whose results are recorded: `make crossings`
+(the crossings of transistor and passive corners), `make model-records` (HD3 against amplitude
+and the group delay, from the model) and `make tuning-mismatch`. `make logic` runs the control
+logic's testbench and reset test, and `make flow` its stock OpenROAD flow. The project needs the
+`signoff` sign-off tool on the PATH, with ngspice, xschem, Yosys, OpenVAF, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the KLayout Python module, and the
+IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which lists every row not met and every
 part not built yet with its reason.
 
@@ -85,11 +89,13 @@ part not built yet with its reason.
 | cells | leaf cells, xschem schematics and symbols |
 | netlist | aaf_core (the ladder) and aaf_top, hand-written SPICE |
 | rtl, syn | aaf_ctrl in SystemVerilog and its synthesis to the kit's cells |
-| benches | the ngspice testbenches, their fixture and post script |
+| flow | the stock OpenROAD flow's configuration for aaf_ctrl and the script that runs it |
+| model | the Verilog-A model of the ladder |
+| benches | the ngspice testbenches, their fixture and post script, and the model bench |
 | aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation) and the tester's count of tout turned into the cut-off (`python3 -m aafmeas --help`) |
 | layout | the gyrator core's KLayout script, its plot and the rule measurements (LU.b, wide-metal spacing) |
 | signoff | the sign-off configurations (aaf, gyrator), the locked limits and the pending list |
 | crossings | the configuration of the crossings of transistor and passive corners |
 | scripts | cell netlisting, the characteristics tables, the response, test-mode and HD3 plots and the crossings record (generators of committed files) |
-| tests | the measurement and rule tests, with their cases and the planted faults |
+| tests | the measurement and rule tests with their cases, the logic's testbench and reset test (tests/logic), and the planted faults |
 | doc | datasheet, design review, crossings record, failure notes |
