@@ -113,6 +113,19 @@ model-records: deps netlists build/layout/gyrator.gds
 	$(PYTHON) scripts/model_records.py build/model-records/spec/records/$(RECORDS_POINT) \
 	    "make model-records of $$(git rev-parse --short HEAD)"
 
+# Tables and plots of the datasheet and README from a finished sign-off run:
+# make datasheet RUN="CI run of 1a2b3c4" [SIGNOFF_RUN=build/signoff/aaf]
+SIGNOFF_RUN ?= build/signoff/aaf
+DATASHEET_VIEWS := $(foreach row,model_7p5 model_8p0 model_8p5,--view $(row)=model) \
+    --view logic_bench="RTL and gate netlist" \
+    $(foreach row,logic_setup logic_hold logic_route,--view $(row)="routed, stock flow")
+.PHONY: datasheet
+datasheet: deps
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="name of the run"' >&2; exit 1; }
+	$(PYTHON) scripts/characteristics.py $(SIGNOFF_RUN) "$(RUN)" $(DATASHEET_VIEWS)
+	$(PYTHON) scripts/plot_response.py $(SIGNOFF_RUN)/spec "$(RUN)" --view "schematic, gyrator extracted"
+	$(PYTHON) scripts/plot_testmode.py $(SIGNOFF_RUN)/spec "$(RUN)" --view "schematic, gyrator extracted"
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 

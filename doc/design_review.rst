@@ -140,9 +140,13 @@ whole circuit cases 11 to 13.
        frequency is counted over the last microsecond; the start-up transient ends at 20 us with
        100 ns steps. The planted tuning-amplifier fault is aimed at the start-up bench. The
        typical-corner benches of ``make`` run side by side.
-     - .ci/run prints its elapsed time and the time of each bench. On a clean clone the whole
-       of CI took 1482 s on 8 cores, with about 11,000 CPU-seconds of benches (tm 5,040, ac
-       2,650, hd3 1,050, the tuning-amplifier fault 340)
+     - .ci/run prints its elapsed time and the time of each bench. On a clean clone of dabe416
+       the whole of CI took 1482 s on 8 cores, with about 11,000 CPU-seconds of benches (tm
+       5,040, ac 2,650, hd3 1,050, the tuning-amplifier fault 340). With the model bench, the
+       logic, the flow and the two new faults it took 2371 s on a clean clone of d43dafd (tm
+       6,800, ac 3,480, model 990, the gate-share fault 730), over the 30 minutes aimed at, and
+       it stands as the pending row ci_time. The model's block deck runs its transient operating
+       point for 3 us and carries no dummy load on the rail, which took it from 37 to 13 s a run.
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -13,7 +13,9 @@ module aaf(inp, inn, outp, outn, vcm, bw1, bw0, vss);
     // u = gm (vi + a3 vi^3 + a21 vi^2 vo + a12 vi vo^2 + a03 vo^3) + go vo
     // for a differential input vi and output vo, and it flows out of the output node.
     parameter real gm = 0.4e-3 from (0:inf);
-    parameter real go = 0 from [0:inf);
+    // go takes either sign: the cross-coupled inverters are 2% wider, and with mismatch their
+    // negative conductance can win
+    parameter real go = 0;
     parameter real a3 = 0;
     parameter real a21 = 0;
     parameter real a12 = 0;

@@ -124,6 +124,12 @@ def read_report(path):
             found[item["name"]] = (item["status"], item.get("pending"))
         except (KeyError, TypeError):
             raise RunError(f"{path}: a spec item without name or status") from None
+
+    # A stretch row gates nothing, so signoff gives it as a note rather than an item.
+    for note in report["checks"]["spec"].get("notes", []):
+        match = re.match(r"stretch row (\S+), (met|missed)\b", str(note))
+        if match:
+            found[match.group(1)] = ("pass" if match.group(2) == "met" else "fail", None)
     return found
 
 
@@ -138,7 +144,7 @@ def verdict(row, status, pending):
     return word
 
 
-def table(rows, values, statuses, tt, model_rows):
+def table(rows, values, statuses, tt, views):
     lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
     for row in rows:
         name, unit = row["name"], row.get("unit", "")
@@ -149,9 +155,9 @@ def table(rows, values, statuses, tt, model_rows):
             low, middle, high = number(min(numbers), unit), "" if middle is None else number(middle, unit), \
                 number(max(numbers), unit)
         else:
-            low = middle = high = "no figure"
-        if name in model_rows:
-            view = "model"
+            low = middle = high = "none written"
+        if name in views:
+            view = views[name]
         else:
             view = " and ".join(sorted({VIEWS[netlist] for _, _, _, netlist in points})) or ""
         cells = [f"`{name}`", row.get("about", name), limit_text(row), low, middle, high, view,
@@ -160,12 +166,13 @@ def table(rows, values, statuses, tt, model_rows):
     return lines
 
 
-def block(rows, values, statuses, run, tt, model_rows):
-    lines = table(rows, values, statuses, tt, model_rows)
+def block(rows, values, statuses, run, tt, views):
+    lines = table(rows, values, statuses, tt, views)
     lines += [
         "",
         f"The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run ({run}).",
         "The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.",
+        "signoff writes no value for a row where some point gave no figure, so such a row reads \"none written\".",
         "Minimum and maximum are over every point of the row. Typical is the row's point at tt,",
         f"{tt['temp']:g} C and {tt['vdd']:g} V, or the median of its tt points where it has no such point.",
         "The view is schematic where at least one cell ran from its schematic netlist, and extracted",
@@ -196,8 +203,8 @@ def main(argv=None):
         "written when a file or a marker is missing or a row of the configuration is not in the report.")
     parser.add_argument("run_folder", help="the run's folder, build/signoff/aaf, which holds report.json and spec/values.csv")
     parser.add_argument("run", help='name of the run, as the tables give it (e.g. "CI run of 1a2b3c4")')
-    parser.add_argument("--model", action="append", default=[], metavar="ROW",
-                        help="a row whose figures come from the model (may be repeated)")
+    parser.add_argument("--view", action="append", default=[], metavar="ROW=VIEW",
+                        help='the view of a row that is not a netlist, e.g. "model_8p5=model" (may be repeated)')
     parser.add_argument("--root", default=str(ROOT), help="the project's root (default: this script's)")
     args = parser.parse_args(argv)
     root = Path(args.root)
@@ -212,9 +219,15 @@ def main(argv=None):
         names = [row["name"] for row in rows]
         temp, vdd = typical_corner(config)
         tt = {"temp": temp, "vdd": vdd}
-        unknown = [name for name in args.model if name not in names]
+        views = {}
+        for given in args.view:
+            name, equals, view = given.partition("=")
+            if not equals or not view.strip() or "|" in view:
+                raise RunError(f"--view {given!r} must be ROW=VIEW")
+            views[name] = view.strip()
+        unknown = [name for name in views if name not in names]
         if unknown:
-            raise RunError(f"--model names rows that {CONFIG} does not have: {', '.join(unknown)}")
+            raise RunError(f"--view names rows that {CONFIG} does not have: {', '.join(unknown)}")
 
         folder = Path(args.run_folder)
         values = read_values(folder / "spec" / "values.csv")
@@ -231,7 +244,7 @@ def main(argv=None):
                 raise RunError(f"{folder / 'spec' / 'values.csv'}: row {row['name']} is in {', '.join(sorted(units))}, "
                                f"the configuration gives {row.get('unit', '')}")
 
-        text = block(rows, values, statuses, run, tt, set(args.model))
+        text = block(rows, values, statuses, run, tt, views)
         written = {root / target: replace_block(root / target, text) for target in TARGETS}
     except RunError as error:
         print(f"characteristics.py: {error}; nothing written", file=sys.stderr)

@@ -16,7 +16,7 @@ from aafmeas import MeasurementError, read_wrdata  # noqa: E402
 from signoff_results import (BANDS, LIMITS, ROOT, RunError, finish, plot_arguments, point_folders,  # noqa: E402
                              point_label, read_config, typical_corner, typical_folder)
 
-VIEWS = ["schematic", "extracted layout", "model"]
+VIEWS = ["schematic", "schematic, gyrator extracted", "extracted layout", "model"]
 COLOURS = {"7p5": "tab:blue", "8p0": "tab:orange", "8p5": "tab:green"}
 
 

@@ -16,7 +16,7 @@ from aafmeas import MeasurementError, cutoff, read_wrdata  # noqa: E402
 from aafmeas.testmode import TEST_RATIO  # noqa: E402
 from signoff_results import BANDS, ROOT, RunError, figures, finish, limit_of, plot_arguments, point_folders  # noqa: E402
 
-VIEWS = ["schematic", "extracted layout", "model"]
+VIEWS = ["schematic", "schematic, gyrator extracted", "extracted layout", "model"]
 COLOURS = {"7p5": "tab:blue", "8p0": "tab:orange", "8p5": "tab:green"}
 
 

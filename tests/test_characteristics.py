@@ -79,9 +79,15 @@ STATUSES = {"fc_8p0": ("pass", None), "noise_8p0": ("pass", None), "hd3_stretch"
 
 
 def report(statuses):
-    items = [{"name": name, "status": status, "text": "as signoff prints it"} | ({"pending": pending} if pending else {})
-             for name, (status, pending) in statuses.items()]
-    return json.dumps({"verdict": "OPEN", "checks": {"spec": {"status": "pass", "items": items}}})
+    """signoff's report: items for rows that gate, notes for stretch rows."""
+    items, notes = [], []
+    for name, (status, pending) in statuses.items():
+        if name == "hd3_stretch":
+            word = "met" if status == "pass" else "missed"
+            notes.append(f"stretch row {name}, {word} on the schematic: -44 dBc (at most -46)")
+            continue
+        items.append({"name": name, "status": status, "text": "as signoff prints it"} | ({"pending": pending} if pending else {}))
+    return json.dumps({"verdict": "OPEN", "checks": {"spec": {"status": "pass", "items": items, "notes": notes}}})
 
 
 DATASHEET = """# aaf datasheet
@@ -176,7 +182,7 @@ def test_columns(project):
 
 
 def test_model_rows(project):
-    assert run(project, "--model", "noise_8p0") == 0
+    assert run(project, "--view", "noise_8p0=model") == 0
     assert rows(texts(project)[1])["noise_8p0"]["view"] == "model"
 
 
@@ -235,7 +241,7 @@ def test_row_without_value_is_written_as_such(project):
     (project / "run" / "report.json").write_text(report(STATUSES | {"noise_8p0": ("error", "a pending reason")}))
     assert run(project) == 0
     row = rows(texts(project)[0])["noise_8p0"]
-    assert row["min"] == row["typ"] == row["max"] == "no figure"
+    assert row["min"] == row["typ"] == row["max"] == "none written"
     assert row["met"] == "no figure at some points (pending)"
 
 
@@ -263,4 +269,8 @@ def test_garbled_values(project, capsys, line):
 
 
 def test_unknown_model_row(project, capsys):
-    assert "nothing" in refused(project, capsys, "--model", "nothing")
+    assert "nothing" in refused(project, capsys, "--view", "nothing=model")
+
+
+def test_garbled_view(project, capsys):
+    assert "ROW=VIEW" in refused(project, capsys, "--view", "noise_8p0")

@@ -58,6 +58,12 @@ def test_typical_folder(tmp_path):
 
 # Plots
 
+def small_picture(plot, out, argv):
+    plot.main([*argv, "--out", str(out)])
+    assert png_size(out) == (640, 360)
+    assert out.stat().st_size < 100_000
+
+
 def test_response(tmp_path):
     plot = script("plot_response")
     for name, scale in (("tt_temp_27_vdd_3.0", 1.0), ("slow_temp_-40_vdd_3.0", 0.85), ("fast_sample_1", 1.15)):
@@ -67,10 +73,7 @@ def test_response(tmp_path):
             butterworth(folder / f"ac_{band}.txt", nominal * scale)
     (tmp_path / "spec" / "ac" / "fast_sample_2").mkdir()
 
-    out = tmp_path / "response.png"
-    plot.main([str(tmp_path / "spec"), "test run", "--view", "schematic", "--out", str(out)])
-    assert png_size(out) == (640, 360)
-    assert out.stat().st_size < 100_000
+    small_picture(plot, tmp_path / "response.png", [str(tmp_path / "spec"), "test run", "--view", "schematic"])
 
 
 def test_testmode_points(tmp_path):
@@ -91,10 +94,7 @@ def test_testmode_points(tmp_path):
     assert found[0][2] == pytest.approx(4.0e6 * TEST_RATIO)
     assert len(lost) == 1 and "8p5" in lost[0]
 
-    out = tmp_path / "testmode.png"
-    plot.main([str(tmp_path / "spec"), "test run", "--view", "extracted layout", "--out", str(out)])
-    assert png_size(out) == (640, 360)
-    assert out.stat().st_size < 100_000
+    small_picture(plot, tmp_path / "testmode.png", [str(tmp_path / "spec"), "test run", "--view", "extracted layout"])
 
 
 def test_hd3(tmp_path):
@@ -109,10 +109,7 @@ def test_hd3(tmp_path):
     assert list(bands) == [7.5, 8.0, 8.5]
     assert [amplitude for amplitude, _ in bands[8.0]] == [100, 200, 400]
 
-    out = tmp_path / "hd3.png"
-    plot.main([str(records), "test records", "--out", str(out)])
-    assert png_size(out) == (640, 360)
-    assert out.stat().st_size < 100_000
+    small_picture(plot, tmp_path / "hd3.png", [str(records), "test records"])
 
 
 @pytest.mark.parametrize("text", [

@@ -32,35 +32,83 @@ tout.
 
 ## Results
 
-Every figure comes from the schematic with the gyrator core extracted: the two gyrators (L3 and
-L5) from their drawn layout, every other analog block at transistor level with estimated wire
-loads, and the control logic as its synthesised standard-cell netlist at transistor level. None
-comes from the model. They were made by `signoff run signoff/aaf.toml` of dabe416 (the circuit and benches of this
-revision), run through `.ci/run` on a clean clone (SIGNOFF OPEN, every open row in `signoff/pending`; 1482 s elapsed on 8
-cores, about 11,000 CPU-seconds of benches), over its whole grid (tt, slow and fast corners at 3.0 and 3.6 V, -40 and 85 C, and tt at 27 C), with five
-fixed-seed mismatch samples at each corner for the rows that say so. The datasheet gives the
-conditions, and "Crossings of transistor and passive corners" the crossings.
+The figures come from the schematic with the gyrator core extracted: the two gyrators (L3 and L5)
+from their drawn layout, every other analog block at transistor level with estimated wire loads,
+and the control logic as its synthesised standard-cell netlist at transistor level. The model rows
+compare the Verilog-A model's cut-off with those transistors, and the logic rows come from the
+logic's testbench and its stock OpenROAD flow. The table below is from `signoff run
+signoff/aaf.toml` of d43dafd, run through `.ci/run` on a clean clone: SIGNOFF OPEN, with every
+open row in `signoff/pending`, all four planted faults caught, and `signoff run
+signoff/gyrator.toml` at SIGNOFF PASS. The whole of CI took 2371 s on 8 cores, more than the 30
+minutes aimed at (pending row ci_time). The datasheet gives the conditions, the figures of the
+rows that signoff left without a value, and the records that are not part of CI.
 
 <!-- characteristics: begin -->
 
-| figure | limit | result | worst case |
-|---|---|---|---|
-| cut-off error at typical process, every band, 3.0 and 3.6 V, -40 to 85 C | within 6% | -1.92 to -1.46% | tt, -40 C, 3.6 V |
-| cut-off error at every corner | within 20% | -15.0 to +14.8% | slow, -40 C, 3.6 V |
-| cut-off error with mismatch, every corner | within 20% | -16.6 to +14.8% on 13 of 15 samples | slow; two fast samples give no figure (pending) |
-| cut-off drift from -40 to 85 C, typical process | at most 5% | 0.35 to 0.37% | 8.5 MHz, 3.6 V |
-| attenuation at twice the measured cut-off | at least 30 dB | 35.7 to 36.3 dB | slow, 85 C |
-| HD3, 200 mVpp differential at 2 MHz, 8.5 MHz selected | at most -40 dBc (stretch -46) | -68.4 to -58.3 dBc | slow, -40 C, 3.0 V |
-| HD3 with mismatch | at most -40 dBc | -72.7 to -56.8 dBc on 13 of 15 samples | slow; two fast samples give no figure (pending) |
-| test-mode error, f_osc times 1.9374 against the measured cut-off | within 3% | -0.48 to +0.19% on 11 of 12 corner points | fast, -40 C, 3.6 V; fast, -40 C, 3.0 V gives no figure (pending) |
-| test-mode amplitude, grown from the kick | at least 50 mV | 240 to 300 mV on 11 of 12 points | slow, -40 C, 3.0 V |
-| integrated output noise, 10 Hz to 8 MHz | at most 400 uVrms | 124 to 153 uVrms | slow, 85 C |
-| power, both supplies, typical process | at most 23 mW | 10.8 to 20.7 mW | 85 C, 3.6 V |
-| tuning rail settled within 1%, from the start of a 10 us ramp | at most 50 us | 6.9 to 9.7 us | slow, 85 C |
-| tuning-loop phase margin, filter as load | at least 45 deg | 64.0 to 79.4 deg | fast, -40 C, 3.0 V |
-| common-mode settling to 1 mV, slowest state node | at most 500 ns | 56 to 88 ns | slow, -40 C, 3.0 V |
-| gyrator resonance against 8.5 MHz / 1.9319 (`signoff run signoff/gyrator.toml`) | as locked | SIGNOFF PASS | extracted layout |
-| model, logic bench, logic flow rows | | not built yet (pending) | |
+| row | parameter | limit | min | typ | max | view | met |
+|---|---|---|---|---|---|---|---|
+| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.72% | -1.48% | schematic | met |
+| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -1.92% | -1.70% | -1.48% | schematic | met |
+| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.66% | -1.46% | schematic | met |
+| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -15.0% | -1.80% | 14.8% | schematic | met |
+| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -14.8% | -1.80% | 14.6% | schematic | met |
+| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -14.7% | -1.77% | 14.3% | schematic | met |
+| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.354% | 0.356% | 0.358% | schematic | met |
+| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.357% | 0.361% | 0.365% | schematic | met |
+| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.366% | 0.366% | 0.367% | schematic | met |
+| `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.8 dB | 36.0 dB | 36.3 dB | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | none written | none written | none written |  | no figure at some points (pending) |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
+| `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
+| `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
+| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.24 us | 9.67 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | none written | none written | none written |  | no figure at some points (pending) |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.0 deg | 73.9 deg | 79.4 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.0 ns | 68.3 ns | 87.6 ns | schematic | met |
+| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.497% | -0.402% | -0.303% | model | met |
+| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.588% | -0.440% | -0.360% | model | met |
+| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.594% | -0.527% | -0.461% | model | met |
+| `logic_bench` | failed checks and unknown outputs in the logic bench and its reset test | at most 0 | 0 | 0 | 0 | RTL and gate netlist | met |
+| `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 14.7 ns | 14.7 ns | 14.7 ns | routed, stock flow | met |
+| `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.113 ns | 0.113 ns | 0.113 ns | routed, stock flow | met |
+| `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
+| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.19% | -1.69% | -1.43% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.21% | -1.69% | -1.44% | schematic | met |
+| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.22% | -1.67% | -1.43% | schematic | met |
+| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -15.0% | -1.54% | 14.8% | schematic | met |
+| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.47% | schematic | met |
+| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -14.8% | -1.54% | 14.5% | schematic | met |
+| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.48% | schematic | met |
+| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.2% | schematic | met |
+| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -1.58% | -1.52% | -1.46% | schematic | met |
+| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -15.1% | -1.54% | 14.9% | schematic | met |
+| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -1.67% | -1.54% | -1.40% | schematic | met |
+| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -14.9% | -1.54% | 14.6% | schematic | met |
+| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -1.68% | -1.54% | -1.40% | schematic | met |
+| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.3% | schematic | met |
+| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -1.66% | -1.52% | -1.38% | schematic | met |
+| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.323% | -0.188% | 0.243% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.499% | -0.293% | 0.181% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.617% | -0.467% | 0.0633% | schematic | met |
+
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d43dafd).
+The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
+signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
+Minimum and maximum are over every point of the row. Typical is the row's point at tt,
+27 C and 3.3 V, or the median of its tt points where it has no such point.
+The view is schematic where at least one cell ran from its schematic netlist, and extracted
+layout where every cell ran from its extracted layout.
 
 <!-- characteristics: end -->
 
@@ -75,7 +123,9 @@ make test   # the measurement code's tests, then signoff run on every configurat
 time of each bench. Longer runs are make targets whose results are recorded: `make crossings`
 (the crossings of transistor and passive corners), `make model-records` (HD3 against amplitude
 and the group delay, from the model) and `make tuning-mismatch`. `make logic` runs the control
-logic's testbench and reset test, and `make flow` its stock OpenROAD flow. The project needs the
+logic's testbench and reset test, `make flow` its stock OpenROAD flow, and `make datasheet
+RUN="name"` writes the characteristics tables and the response and test-mode plots from a finished
+sign-off run. The project needs the
 `signoff` sign-off tool on the PATH, with ngspice, xschem, Yosys, OpenVAF, Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the KLayout Python module, and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means

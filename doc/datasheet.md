@@ -40,58 +40,148 @@ buffer squares it onto tout.
 | clk, rst_n | input | vddd | sequencer clock (up to 50 MHz, needed only to enter test mode) and reset |
 | tout | output | vdd | test-mode oscillation, low in normal mode, 10 pF load |
 
-The sequencer is cleared at once whenever rst_n or test is low, so lowering test returns the filter
-to normal mode without a clock. With both high, it closes the isolation switches for 4 clock cycles,
-then enables the negative-resistance cell with a 2-cycle kick, then enables tout.
+## Modes
+
+| mode | rst_n | test | clk | what the filter does |
+|---|---|---|---|---|
+| normal | either | low | not needed | filters inp and inn onto outp and outn, tout low |
+| normal | low | either | not needed | as above |
+| test | high | high | 8 rising edges, then free | L3 and C4 oscillate and tout carries the oscillation |
+
+The band decode is combinational, so bw[1:0] acts at once in either mode. The sequencer is cleared
+at once whenever rst_n or test is low, with or without a clock, so lowering either returns the
+filter to normal mode. Hold rst_n or test low while the supplies come up. The sequencer's flops
+have no defined state at power-up, and with both pins high and no clock they could start with the
+negative-resistance cell on.
+
+With rst_n and test both high, the sequencer counts rising edges of clk:
+
+| edge | event |
+|---|---|
+| 2 | the release has passed the two-flop synchroniser, and the isolation switches short n2 and x5 |
+| 6 | the negative-resistance cell is enabled, and the kick is applied for 2 cycles |
+| 8 | the tout buffer is enabled |
+
+On a clear, the isolation switches open only after the negative-resistance cell is off.
 
 ## Test mode
 
-The tester counts tout and divides by the fixed ratio f_osc/fc = 1/1.9374. The ratio was measured
-once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C; fc from the tm bench's .ac run and f_osc
-counted on tout in the same run, gyrator extracted). The runs were copies of the tm bench's deck
-from `signoff sim signoff/aaf.toml tm --corner tt --at temp=27 --at vdd=3.3 --at cload=1p --at
-cm_offset=0 --samples 0` on dabe416's circuit, with the oscillation run to convergence: gear at
-reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370. It is kept in
-`aafmeas/testmode.py`. The tm bench runs the oscillation with gear at reltol 1e-3, which reads the
-frequency about 0.3% low, so the test-mode errors below sit about 0.3 points low against what a
-tester would count.
+The oscillator runs at fc/1.9374, so the tester's step is a count of tout over a gate time:
+
+1. Set bw[1:0] to the band under test and raise rst_n and test.
+2. Give clk at least 8 rising edges (up to 50 MHz), then stop it or leave it running.
+3. Wait at least 1 us after the eighth edge. The tm bench counts tout from 1.1 us after it.
+4. Count rising edges of tout over a gate time, for example 1 ms.
+5. The cut-off is fc = count / gate x 1.9374. One edge in a 1 ms gate is 1.94 kHz of fc.
+6. Lower test to return to normal mode.
+
+The measurement package does step 5 and reports which band it assumes:
+
+```
+$ python3 -m aafmeas --count 4129 --gate-ms 1 --bw 1
+count = 4129 rising edges of tout in 1 ms
+f_osc = 4.1290 MHz
+fc = 7.9995 MHz (f_osc x 1.9374, one edge is 1.94 kHz)
+band = 8.0 MHz, bw 1 as given
+deviation = -0.01% from 8.0 MHz
+```
+
+Without `--bw` (or `--nominal-mhz`) it compares fc with the nearest nominal and says that the band
+is assumed. A count that is not a positive whole number, or a gate that is not a positive time, is
+refused with a message and exit code 2.
+
+The ratio was measured once on the typical schematic at 8.0 MHz (tt, 3.3 V, 27 C; fc from the tm
+bench's .ac run and f_osc counted on tout in the same run, gyrator extracted). The runs were copies
+of the tm bench's deck from `signoff sim signoff/aaf.toml tm --corner tt --at temp=27 --at vdd=3.3
+--at cload=1p --at cm_offset=0 --samples 0` on dabe416's circuit, with the oscillation run to
+convergence: gear at reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370.
+It is kept in `aafmeas/testmode.py`. The tm bench runs the oscillation with gear at reltol 1e-3,
+which reads the frequency about 0.3% low, so the test-mode errors below sit about 0.3 points low
+against what a tester would count.
 
 ## Characteristics
 
 The figures come from the schematic with the gyrator core extracted: every analog block at
 transistor level, the gyrators (L3 and L5) from their drawn layout with the parasitics that
 extraction finds, the other blocks with estimated wire loads, and the control logic as its
-synthesised netlist of the kit's standard cells at transistor level. None comes from the model,
-which is not built yet.
+synthesised netlist of the kit's standard cells at transistor level. The model rows compare the
+model's cut-off with those transistors, and the logic rows come from the logic's testbench and
+its stock flow. signoff writes "schematic" as the view of every row because some cells run from
+their schematics.
 
-Figures are the least and greatest over the grid of `signoff run signoff/aaf.toml` of dabe416
-(the circuit and benches of this revision), run through `.ci/run` on a clean clone: tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and 3.6 V and at -40 and
-85 C, tt also at 27 C, with the output load at 1 pF a side and the input common mode at vcm unless
-the condition says otherwise. Mismatch runs use five fixed seeds at each corner's own supply and
-temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and 85 C).
+Every figure is from `signoff run signoff/aaf.toml` of d43dafd, run through `.ci/run` on a
+clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
+3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
+common mode at vcm unless the row says otherwise. Mismatch runs use five fixed seeds at each
+corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and
+85 C).
 
 <!-- characteristics: begin -->
 
-| parameter | condition | min | max | limit |
-|---|---|---|---|---|
-| cut-off error, every band | tt, all supplies and temperatures | -1.92% | -1.46% | within 6% |
-| cut-off error, every band | every corner | -15.0% | +14.8% | within 20% |
-| cut-off error with mismatch | tt, five samples | -3.22% | -1.43% | within 6% |
-| cut-off error with mismatch | every corner, 13 of 15 samples | -16.6% | +14.8% | within 20% |
-| cut-off error, input common mode 100 mV above and below vcm | every corner | -15.0% | +14.8% | within 20% |
-| cut-off error, load 0.9 and 1.1 pF a side | every corner | -15.1% | +14.9% | within 20% |
-| cut-off drift, -40 to 85 C | tt, 3.0 and 3.6 V | 0.35% | 0.37% | at most 5% |
-| attenuation at twice the cut-off | every corner and band | 35.7 dB | 36.3 dB | at least 30 dB |
-| HD3, 200 mVpp differential, 2 MHz, 8.5 MHz band | every corner | -68.4 dBc | -58.3 dBc | at most -40 dBc (stretch -46) |
-| HD3 with mismatch | tt, slow, fast, 13 of 15 samples | -72.7 dBc | -56.8 dBc | at most -40 dBc |
-| output noise, 10 Hz to 8 MHz | 27 and 85 C, every corner | 124 uVrms | 153 uVrms | at most 400 uVrms |
-| power, vdd and vddd | tt | 10.8 mW | 20.7 mW | at most 23 mW |
-| tuning rail settled to 1% after a 10 us supply ramp | every corner | 6.9 us | 9.7 us | at most 50 us |
-| tuning-loop phase margin | every corner | 64.0 deg | 79.4 deg | at least 45 deg |
-| common-mode settling to 1 mV, slowest state node | every corner | 56 ns | 88 ns | at most 500 ns |
-| test-mode error (f_osc x 1.9374 against fc) | 11 of the 12 corner points | -0.48% | +0.19% | within 3% |
-| test-mode error, load 0.9 and 1.1 pF a side | every corner | -0.62% | +0.24% | within 3% |
-| test-mode amplitude, differential peak | 11 of the 12 corner points | 240 mV | 300 mV | at least 50 mV |
+| row | parameter | limit | min | typ | max | view | met |
+|---|---|---|---|---|---|---|---|
+| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.72% | -1.48% | schematic | met |
+| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -1.92% | -1.70% | -1.48% | schematic | met |
+| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.66% | -1.46% | schematic | met |
+| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -15.0% | -1.80% | 14.8% | schematic | met |
+| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -14.8% | -1.80% | 14.6% | schematic | met |
+| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -14.7% | -1.77% | 14.3% | schematic | met |
+| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.354% | 0.356% | 0.358% | schematic | met |
+| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.357% | 0.361% | 0.365% | schematic | met |
+| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.366% | 0.366% | 0.367% | schematic | met |
+| `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.8 dB | 36.0 dB | 36.3 dB | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | none written | none written | none written |  | no figure at some points (pending) |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
+| `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
+| `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
+| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.24 us | 9.67 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | none written | none written | none written |  | no figure at some points (pending) |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.0 deg | 73.9 deg | 79.4 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.0 ns | 68.3 ns | 87.6 ns | schematic | met |
+| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.497% | -0.402% | -0.303% | model | met |
+| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.588% | -0.440% | -0.360% | model | met |
+| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.594% | -0.527% | -0.461% | model | met |
+| `logic_bench` | failed checks and unknown outputs in the logic bench and its reset test | at most 0 | 0 | 0 | 0 | RTL and gate netlist | met |
+| `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 14.7 ns | 14.7 ns | 14.7 ns | routed, stock flow | met |
+| `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.113 ns | 0.113 ns | 0.113 ns | routed, stock flow | met |
+| `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
+| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.19% | -1.69% | -1.43% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.21% | -1.69% | -1.44% | schematic | met |
+| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
+| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.22% | -1.67% | -1.43% | schematic | met |
+| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -15.0% | -1.54% | 14.8% | schematic | met |
+| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.47% | schematic | met |
+| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -14.8% | -1.54% | 14.5% | schematic | met |
+| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.48% | schematic | met |
+| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.2% | schematic | met |
+| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -1.58% | -1.52% | -1.46% | schematic | met |
+| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -15.1% | -1.54% | 14.9% | schematic | met |
+| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -1.67% | -1.54% | -1.40% | schematic | met |
+| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -14.9% | -1.54% | 14.6% | schematic | met |
+| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -1.68% | -1.54% | -1.40% | schematic | met |
+| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.3% | schematic | met |
+| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -1.66% | -1.52% | -1.38% | schematic | met |
+| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.323% | -0.188% | 0.243% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.499% | -0.293% | 0.181% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.617% | -0.467% | 0.0633% | schematic | met |
+
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d43dafd).
+The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
+signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
+Minimum and maximum are over every point of the row. Typical is the row's point at tt,
+27 C and 3.3 V, or the median of its tt points where it has no such point.
+The view is schematic where at least one cell ran from its schematic netlist, and extracted
+layout where every cell ran from its extracted layout.
 
 <!-- characteristics: end -->
 
@@ -100,15 +190,25 @@ slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1
 -40 C, 3.6 V) and with tt mismatch 2.8 points (-3.22%, sample 3); attenuation 5.7 dB; HD3 18.3 dB
 (-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (-0.48%); amplitude 190 mV;
 noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V); settling of the rail 40 us; phase
-margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points.
-At the crossings the cut-off with mismatch comes within 1.9 points of its limit, the test-mode
-error within 2.2 points (-0.80%) and the amplitude 181 mV above its limit (below).
+margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points;
+the model 2.4 points (-0.59%); hold slack 0.11 ns. At the crossings the cut-off with mismatch
+comes within 1.9 points of its limit, the test-mode error within 2.2 points (-0.80%) and the
+amplitude 181 mV above its limit (below).
 
-Three groups of runs give no figure, and their rows stand in the pending list. At fast, -40 C,
-3.0 V ngspice stops 2.32 us into the test-mode transient (failure note "Test-mode run stops at
-fast and -40 C"). Mismatch samples 2 and 3 at the fast corner lose their operating point in the
-ac and HD3 benches (failure note "Operating point from zero lost at the fast corner"). Both are
-numerical stops, with NaN on every node, and not a circuit that fails to work.
+Three groups of runs give no figure, and their rows stand in the pending list. signoff writes no
+value for such a row, so the table reads "none written", and the figures of the other points are
+given here from the post scripts' logs of the same run. At fast, -40 C, 3.0 V ngspice stops
+2.32 us into the test-mode transient (failure note "Test-mode run stops at fast and -40 C"). The
+other 11 points give a test-mode error of -0.48 to +0.19% and an amplitude of 240 to 300 mV.
+Mismatch samples 2 and 3 at the fast corner lose their operating point in the ac and HD3 benches
+(failure note "Operating point from zero lost at the fast corner"). The other 13 samples give a
+cut-off error of -16.6 to +14.8% and HD3 of -72.7 to -56.8 dBc. Both are numerical stops, with
+NaN on every node, and not a circuit that fails to work.
+
+![Test-mode estimate against the measured cut-off](testmode.png)
+
+The plot is written by `scripts/plot_testmode.py` (`make datasheet`) from the tm runs of the same
+sign-off run, with the estimate taken as f_osc x 1.9374.
 
 Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends
 the cut-off moves by -0.13% and +0.14% at tt, 3.3 V, 27 C, and the test-mode error stays within
@@ -121,15 +221,18 @@ a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples a
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of dabe416, schematic with the gyrator extracted, not part of CI). The cut-off reads +16.5 to +17.3% with ss transistors and fast
-passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
+crossings` of dabe416, schematic with the gyrator extracted, not part of CI). The circuit has not
+changed since then but for the capbank's gate-share pins, which aaf_core ties to the same nodes.
+The cut-off reads +16.5 to +17.3% with ss transistors and fast passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
 samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
 One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
 error there is -0.80 to +0.31%, and the amplitude 231 to 312 mV.
 
 ![Frequency response of the three bands](response.png)
 
-The plot is written by `scripts/plot_response.py` from the ac run at tt, 3.0 V, 27 C of the same sign-off run (schematic, gyrator extracted).
+The plot is written by `scripts/plot_response.py` (`make datasheet`) from the ac runs of the same
+sign-off run (schematic, gyrator extracted): the lines are tt, 27 C, 3.0 V, and the shading spans
+every other ac run.
 
 ## Layout
 
@@ -143,9 +246,79 @@ and simulates its resonance with the 8.5 MHz banks of x3 and n4. The other block
 
 The picture is written by layout/plot_gyrator.py from the GDS that the build draws.
 
-## Not yet covered
+## Behavioural model
 
-The Verilog-A model and its comparison with the transistors, the logic's own testbench and its
-OpenROAD flow, and the planted faults for the gate-share capacitors and the sequencer order are not
-built yet. They stand in `signoff/pending` with their reasons, with the runs above that give no
-figure.
+model/aaf.va is the ladder as its six node equations, for system simulation (`make model`
+compiles it with OpenVAF for ngspice). Its pins are those of the filter in normal mode (inp, inn,
+outp, outn, vcm, bw1, bw0, vss), and the test mode is not modelled. Every unit is one term of
+the form u = gm (vi + a3 vi^3 + a21 vi^2 vo + a12 vi vo^2 + a03 vo^3) + go vo, and each node has
+a capacitance that every band sees plus the two banks. The common mode of every node is held at
+vcm through gcm.
+
+| parameter | meaning | where it comes from |
+|---|---|---|
+| gm, go | unit transconductance and output conductance, per side | block deck: one unit on the rail that the tuning loop sets |
+| c_, ca_, cb_ (x1 to n6) | node capacitance per side, and the two banks | block deck: the capbank of each node in each band, the units' own capacitance, the extracted gyrators' ports, the isolation switches and n4's test-mode cells, and the wire estimates of aaf_core |
+| cin | input capacitance per side | block deck: two units' inputs |
+| a3, a21, a12, a03 | third-order terms | records only: a fit of one unit's output current against its input and output |
+| vref, vth, gcm | common-mode level, logic threshold of bw, common-mode conductance | defaults, vcm of the block deck |
+
+The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block deck, the model's
+.ac and the whole filter's .ac at the same corner in every run, and compares their cut-offs.
+In the CI run of d43dafd the model's cut-off lies -0.59 to -0.30% from
+the transistors' over every corner, supply, temperature and band, always low. The same bench at
+the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
+at both crossings, 3.0 and 3.6 V, -40 and 85 C, after that run) gives -0.60 to -0.32%.
+
+With mismatch the block deck and the whole filter each draw their own offsets, the tuning loop's
+replica among them, so the model then stands for another die. Five fixed-seed samples at tt,
+3.3 V, 27 C give -2.28 to +1.47% (`signoff sim signoff/aaf.toml model --corner tt --samples 5`
+after the fix in the failure note on a negative output conductance), and samples 1, 4 and 5 at
+fast, 3.6 V, 85 C give -2.08 to +1.48%. Samples 2 and 3 there lose the whole filter's operating
+point, as in the ac bench. The locked model rows are judged without mismatch.
+
+Records that are too long for CI come from the model through `make model-records` and are kept in
+"Records from the model": HD3 against amplitude in each band and the response with its group
+delay. At the hd3 bench's point the model reads about 12 dB more HD3 than the transistors, so its
+HD3 curve is pessimistic.
+
+![HD3 against amplitude, from the model](hd3.png)
+
+## Control logic
+
+aaf_ctrl is synthesised to the kit's standard cells for the transistor-level benches and placed
+and routed by the kit's stock OpenROAD flow (flow/). The logic's testbench (tests/logic) drives aaf_ctrl around a
+behavioural model of the isolation switches, the negative-resistance cell, the kick and the
+oscillator, and flags any state that could harm the filter, such as the cell on while the switches
+are open. It checks every band code and the whole sequence with its cycle counts at 50 MHz, and
+lowers test and rst_n at every stage with the clock running and stopped. The reset test powers up
+six copies with the clock low, high or unknown and fails on any unknown output from the reset on.
+Both run on the RTL and on the synthesised gate netlist, and in the CI run of d43dafd they counted
+no failure.
+
+The stock flow (flow/README.md) times the block at 50 MHz with a 5% derate at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners. In the same run it routed with no violation, with
+a worst setup slack of 14.7 ns and a worst hold slack of 0.11 ns, after the flow's hold repair to a
+0.1 ns margin.
+
+| planted fault | what it does | caught by |
+|---|---|---|
+| tuneamp_inputs_swapped | the tuning amplifier's inputs swapped | row startup |
+| gate_share_open | x3's gate-share capacitors left unconnected in aaf_core, the capbank cell intact | row model_8p5 (the model reads about -11.6% at tt, 3.3 V, 27 C) |
+| sequencer_order | the negative-resistance cell enabled four cycles before the isolation switches close | row logic_bench |
+| gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
+
+All four were caught in the CI run of d43dafd.
+
+## Open items
+
+These stand in `signoff/pending` with their reasons and attempts:
+
+- The test-mode rows and osc_start have no figure at fast, -40 C, 3.0 V (above).
+- The mismatch rows fc_mismatch and hd3_mismatch have no figure for fast samples 2 and 3 (above),
+  and the crossings lose one mismatch sample at ff with slow passives and 85 C.
+- The benches drive clk, rst_n, test and bw from ideal sources. A 1 kOhm source on each made
+  the test-mode run stop at more points, so the ideal sources stay.
+- The model's HD3 reads about 12 dB above the transistors' (failure note "Model's HD3 reads
+  about 12 dB above the transistors'").
+- The whole of CI took 2371 s on a clean clone on 8 cores, more than the 30 minutes aimed at.
