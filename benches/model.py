@@ -22,12 +22,8 @@ PROBE_HZ = 8e6
 # Bank select levels of each band: sa, sb
 SELECTS = {"8p5": (0, 0), "8p0": (1, 0), "7p5": (1, 1)}
 
-# Units drawn nowhere at each node, as outputs and inputs. The gyrators, the isolation switches
-# and n4's test-mode cells are measured as blocks.
-UNITS = {"x1": (4, 2), "n2": (1, 1), "x3": (0, 0), "n4": (0, 0), "x5": (0, 0), "n6": (1, 1)}
-BLOCKS = {"x1": [], "n2": ["gyrator_a", "iso"], "x3": ["gyrator_x"], "n4": ["gyrator_b", "gyrator_a", "test_cells"],
-          "x5": ["gyrator_x", "iso"], "n6": ["gyrator_b"]}
-
+# n4's test-mode cells sit in aaf_top, outside the ladder
+TOP_LOADS = {"n4": ["test_cells"]}
 
 class BenchError(Exception):
     pass
@@ -53,24 +49,42 @@ def node_of(net):
 
 
 def ladder_nodes(core):
-    """Each node's capbank sizes and its wire load a side, from aaf_core's instance lines."""
+    """What loads each ladder node, from aaf_core's instance lines.
+
+    Each node gets its capbank's sizes, its wire load a side, the count of unit outputs and
+    inputs, and the ports of gyrators and isolation switches on it. The capbank's gate-share
+    pins are not read: the bench ties them to the node, as the design intends.
+    """
     sizes, wires = {}, {node: 0.0 for node in NODES}
+    units = {node: [0, 0] for node in NODES}
+    blocks = {node: list(TOP_LOADS.get(node, [])) for node in NODES}
     for line in core.read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
-        cell = [field for field in fields[1:] if "=" not in field][-1]
+        nets = [field for field in fields[1:] if "=" not in field]
+        cell, nets = nets[-1], nets[:-1]
         if cell == "capbank":
-            sizes[node_of(fields[1])] = " ".join(field for field in fields if "=" in field)
-        elif cell == "cparasitic" and fields[1].lower().endswith("p"):
+            sizes[node_of(nets[0])] = " ".join(field for field in fields if "=" in field)
+        elif cell == "cparasitic" and nets[0].lower().endswith("p"):
             value = re.search(r"\bC=(\S+)", line)
             if value is None:
                 raise BenchError(f"aaf_core: {fields[0]} has no C=")
-            wires[node_of(fields[1])] += spice_number(value.group(1))
+            wires[node_of(nets[0])] += spice_number(value.group(1))
+        elif cell == "ota":
+            # ip in op on: an input on the source's own inputs is the filter's, not a node's
+            units[node_of(nets[2])][0] += 1
+            if nets[0].lower() not in ("inp", "inn"):
+                units[node_of(nets[0])][1] += 1
+        elif cell == "gyrator":
+            for port, net in zip("abx", nets[0:6:2]):
+                blocks[node_of(net)].append(f"gyrator_{port}")
+        elif cell == "isosw":
+            blocks[node_of(nets[0])].append("iso")
     missing = [node for node in NODES if node not in sizes]
     if missing:
         raise BenchError(f"aaf_core: no capbank on {', '.join(missing)}")
-    return sizes, wires
+    return sizes, wires, units, blocks
 
 
 def capbank_lines(sizes):
@@ -129,7 +143,7 @@ def complex_row(path, count):
 
 # Parameters from the block decks
 
-def parameters(run, wires):
+def parameters(run, wires, units, blocks):
     omega = 2 * math.pi * PROBE_HZ
 
     # Every probe drives 0.5 V a side, so a side's admittance is twice its current.
@@ -152,9 +166,9 @@ def parameters(run, wires):
     loads = {name: side(probe[name]) for name in names[4:]}
     values = {"gm": gm, "go": go, "gcm": gm, "cin": 2 * cin}
     for node in NODES:
-        outputs, inputs = UNITS[node]
+        outputs, inputs = units[node]
         fixed = bank["8p5"][node] + outputs * cout + inputs * cin + wires[node]
-        fixed += sum(loads[name][1] for name in BLOCKS[node])
+        fixed += sum(loads[name][1] for name in blocks[node])
         values[f"c_{node}"] = fixed
         values[f"ca_{node}"] = bank["8p0"][node] - bank["8p5"][node]
         values[f"cb_{node}"] = bank["7p5"][node] - bank["8p0"][node]
@@ -185,10 +199,10 @@ def response(path):
 
 def block_parameters(run):
     """The model's parameters from the block deck, written for the model's decks."""
-    sizes, wires = ladder_nodes(ROOT / "netlist" / "aaf_core.spice")
+    sizes, wires, units, blocks = ladder_nodes(ROOT / "netlist" / "aaf_core.spice")
     (run / "model_capbanks.spice").write_text(capbank_lines(sizes))
     run_deck("benches/model_blocks.sp", "model_blocks", run)
-    return parameters(run, wires)
+    return parameters(run, wires, units, blocks)
 
 
 def write_parameters(run, values):

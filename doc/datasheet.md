@@ -210,9 +210,9 @@ NaN on every node, and not a circuit that fails to work.
 The plot is written by `scripts/plot_testmode.py` (`make datasheet`) from the tm runs of the same
 sign-off run, with the estimate taken as f_osc x 1.9374.
 
-Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends
-the cut-off moves by -0.13% and +0.14% at tt, 3.3 V, 27 C, and the test-mode error stays within
-the figures above.
+Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends,
+0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -1.68 to -1.38% over the three bands in
+the CI run of d43dafd, and the test-mode error at every corner -0.62 to +0.24%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
 fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
