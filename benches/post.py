@@ -117,7 +117,13 @@ def tm():
             after = (time >= kicked[-1]) & (time <= kicked[-1] + 0.25e-6)
             start_peak = max(abs(swing[after]))
             steady_peak = max(abs(swing[time >= end - 1e-6]))
-            amplitudes.append(steady_peak if steady_peak > 1.2 * start_peak else 0.0)
+
+            # A band entered while the oscillation runs must hold its level over the counted
+            # microsecond, or it is a ring that decays: last quarter against the first.
+            first_peak = max(abs(swing[(time >= end - 1e-6) & (time <= end - 0.75e-6)]))
+            last_peak = max(abs(swing[time >= end - 0.25e-6]))
+            grown = steady_peak > 1.2 * start_peak and last_peak >= 0.9 * first_peak
+            amplitudes.append(steady_peak if grown else 0.0)
 
             # the last microsecond, where the amplitude is taken too: four periods or more
             counted = oscillation(time, tout, 1e-6)

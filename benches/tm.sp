@@ -13,52 +13,52 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
 * limit and reltol 1e-3 it still reads about 0.3% low against runs at reltol 1e-5, where the
 * fixed ratio was measured, so the test-mode error here sits about 0.3 points low. The transient
 * is started by run, so that options changed while it is stopped apply when it resumes.
-.tran 5n 2.5u
+.tran 5n 5.5u
 
 .control
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The ac and the transient each find the operating point as the configuration sets. Steps of
-* 60 ns cost a third as much at tt, but lost the point at fast, -40 C, 3.0 V.
-
-* Each band: the ac, then the sequencer at the configuration's tolerances up to 450 ns, past the
-* clock's last edge. Looser tolerances there miss or add clock edges in the flops at fast, 85 C.
-* The oscillation then grows to 2.5 us at reltol 1e-3 and a charge tolerance of 30 fC, at a
-* third of the cost, and the post script counts its frequency and takes its amplitude over the
-* last microsecond.
+* cut-off of each band in normal mode, ending on 8.0 MHz for the transient
 alter vbw1 dc = 0
 alter vbw0 dc = 0
-option reltol=1e-4 chgtol=1e-14
 ac dec 100 100k 40meg
 wrdata tm_ac_7p5.txt vdb(outp,outn)
-stop when time > 450n
-run
-delete all
-option reltol=1e-3 chgtol=3e-14
-resume
-wrdata tm_osc_7p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
-
-alter vbw0 dc = $&logic_high
-option reltol=1e-4 chgtol=1e-14
-ac dec 100 100k 40meg
-wrdata tm_ac_8p0.txt vdb(outp,outn)
-stop when time > 450n
-run
-delete all
-option reltol=1e-3 chgtol=3e-14
-resume
-wrdata tm_osc_8p0.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 
 alter vbw1 dc = $&logic_high
-alter vbw0 dc = 0
-option reltol=1e-4 chgtol=1e-14
 ac dec 100 100k 40meg
 wrdata tm_ac_8p5.txt vdb(outp,outn)
+
+alter vbw1 dc = 0
+alter vbw0 dc = $&logic_high
+ac dec 100 100k 40meg
+wrdata tm_ac_8p0.txt vdb(outp,outn)
+
+* One transient and one operating point for the three bands. The sequencer runs at the
+* configuration's tolerances up to 450 ns, past the clock's last edge, because looser ones miss
+* or add clock edges in the flops at fast, 85 C. The oscillation then runs at reltol 1e-3 and a
+* charge tolerance of 30 fC, at a third of the cost.
 stop when time > 450n
 run
 delete all
 option reltol=1e-3 chgtol=3e-14
+
+* 8.0 MHz first, kicked and grown as the fixed ratio was taken, then 7.5 and 8.5 MHz with the
+* band pins moved while the oscillation runs. The start-up margin is the negative cell's
+* conductance against the nodes' loss, which the band banks do not change. Each file runs from
+* zero to the end of its band, and the post script counts the last microsecond of each.
+stop when time > 2.5u
+resume
+delete all
+wrdata tm_osc_8p0.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
+
+alter vbw0 dc = 0
+stop when time > 4u
+resume
+delete all
+wrdata tm_osc_7p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
+
+alter vbw1 dc = $&logic_high
 resume
 wrdata tm_osc_8p5.txt v(xdut.xbody.n4p)-v(xdut.xbody.n4n) v(tout) v(xdut.xbody.kick_h)
 .endc
