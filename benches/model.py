@@ -52,8 +52,7 @@ def ladder_nodes(core):
     """What loads each ladder node, from aaf_core's instance lines.
 
     Each node gets its capbank's sizes, its wire load a side, the count of unit outputs and
-    inputs, and the ports of gyrators and isolation switches on it. The capbank's gate-share
-    pins are not read: the bench ties them to the node, as the design intends.
+    inputs, and the ports of gyrators and isolation switches on it.
     """
     sizes, wires = {}, {node: 0.0 for node in NODES}
     units = {node: [0, 0] for node in NODES}
@@ -95,8 +94,8 @@ def capbank_lines(sizes):
             lines += [
                 f"vcb_{name} cb_{name}p cm dc 0 ac 0.5",
                 f"ecb_{name} cb_{name}n cm cb_{name}p cm -1",
-                f"xcb_{name} cb_{name}p cb_{name}n cb_{name}p cb_{name}n {'vdd' if select_a else '0'} "
-                f"{'vdd' if select_b else '0'} vdd 0 capbank {sizes[node]}",
+                f"xcb_{name} cb_{name}p cb_{name}n {'vdd' if select_a else '0'} "
+                f"{'vdd' if select_b else '0'} 0 capbank {sizes[node]}",
             ]
     return "\n".join(lines) + "\n"
 

@@ -3,8 +3,8 @@
 .include netlist/aaf_tune.spice
 .include benches/model_rail.spice
 
-* Node capacitor banks in each band, sized as in aaf_core, with the gate share on the node. The
-* bench's script writes their probes and instances into the run folder.
+* Node capacitor banks in each band, sized as in aaf_core. The bench's script writes their probes
+* and instances into the run folder.
 .include model_capbanks.spice
 
 * transconductance: differential input, outputs held

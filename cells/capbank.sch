@@ -7,35 +7,20 @@ E {}
 T {node capacitor for one differential ladder node, sizes set per node in the core} 0 -200 0 0 0.3 0.3 {}
 T {base MIM floats between p and n: half the grounded value and a quarter of the area} 0 -170 0 0 0.25 0.25 {}
 T {two halves with swapped plates so both sides carry the same bottom-plate load} 0 -145 0 0 0.25 0.25 {}
-T {PMOS gate share in strong inversion: its oxide corner moves against the MIM} 0 -120 0 0 0.25 0.25 {}
+T {all MIM: a gate-oxide share lost the operating point at fast mismatch samples} 0 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=p}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=n}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=gp}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=gn}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=sa}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=sb}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CB1 model=cap_cmim w=wbase l=lbase m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=lb1a lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=lb1b lab=n}
-T {base, top plate on p} -40 50 0 0 0.2 0.2 {}
+T {base, top plate on p: node less units and wires} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=CB2 model=cap_cmim w=wbase l=lbase m=1 spiceprefix=X}
 C {lab_pin.sym} 150 -30 0 0 {name=lb2a lab=n}
 C {lab_pin.sym} 150 30 0 0 {name=lb2b lab=p}
 T {base, top plate on n} 110 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MG1 l=lgate w=wgate ng=nggate m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=lg1g lab=gp}
-C {lab_pin.sym} 320 -30 0 0 {name=lg1s lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=lg1b lab=vdd}
-C {lab_pin.sym} 320 30 0 0 {name=lg1d lab=vdd}
-T {gate share, p side, on gp} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 0 0 0 {name=MG2 l=lgate w=wgate ng=nggate m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 430 0 0 0 {name=lg2g lab=gn}
-C {lab_pin.sym} 470 -30 0 0 {name=lg2s lab=vdd}
-C {lab_pin.sym} 470 0 0 0 {name=lg2b lab=vdd}
-C {lab_pin.sym} 470 30 0 0 {name=lg2d lab=vdd}
-T {gate share, n side, on gn} 410 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CA1 model=cap_cmim w=wa l=wa m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=la1a lab=p}
 C {lab_pin.sym} 0 230 0 0 {name=la1b lab=ap}

@@ -2,10 +2,9 @@
 * Per side, grounded equivalent, at 8.5 MHz with G = 0.4 mS: x1 3.88 pF, n2 10.59, x3 14.47,
 * n4 14.47, x5 10.59, n6 3.88 (n6 includes the 1 pF output load). Capbank sizes are the node
 * value less the units' own capacitance (unit output 172 fF, input 71 fF, resistor unit 150 fF
-* per side at tt, from the ota capacitance run), less a quarter of the node in PMOS gate. The gate
-* oxide moves +-4% at the transistor corners against the MIM's +-10%, which narrows the spread.
-* Half the node in gate was tried: the twelve gate devices together then stop ngspice's operating
-* point from zero at cold fast points (failure note on the operating point from zero).
+* per side at tt, from the ota capacitance run) and the wire loads, all of it MIM. A quarter of
+* each node used to be sg13_hv PMOS gate capacitance, which lost the operating point at fast
+* mismatch samples (failure note on the gate-share removal).
 
 .subckt aaf_core inp inn outp outn n4p n4n sa sb iso vt vdd vss
 
@@ -40,12 +39,12 @@ xwoutn outn vss cparasitic C=6f
 xiso2 n2p n2n iso vss isosw
 xiso5 x5p x5n iso vss isosw
 
-* node capacitors, gate share on its own pins gp and gn
-xc1 x1p x1n x1p x1n sa sb vdd vss capbank wbase=18.8u lbase=18.8u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
-xc2 n2p n2n n2p n2n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
-xc3 x3p x3n x3p x3n sa sb vdd vss capbank wbase=41.4u lbase=41.4u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
-xc4 n4p n4n n4p n4n sa sb vdd vss capbank wbase=41.3u lbase=41.3u wgate=161u lgate=5u nggate=16 wa=24.5u wb=26.1u
-xc5 x5p x5n x5p x5n sa sb vdd vss capbank wbase=35.0u lbase=35.0u wgate=118u lgate=5u nggate=12 wa=20.9u wb=22.3u
-xc6 outp outn outp outn sa sb vdd vss capbank wbase=15.6u lbase=15.6u wgate=43u lgate=5u nggate=4 wa=12.6u wb=13.5u
+* node capacitors
+xc1 x1p x1n sa sb vss capbank wbase=22.6u lbase=22.7u wa=12.6u wb=13.5u
+xc2 n2p n2n sa sb vss capbank wbase=40.8u lbase=40.9u wa=20.9u wb=22.3u
+xc3 x3p x3n sa sb vss capbank wbase=48.1u lbase=48.2u wa=24.5u wb=26.1u
+xc4 n4p n4n sa sb vss capbank wbase=48.0u lbase=48.1u wa=24.5u wb=26.1u
+xc5 x5p x5n sa sb vss capbank wbase=40.8u lbase=40.9u wa=20.9u wb=22.3u
+xc6 outp outn sa sb vss capbank wbase=20.1u lbase=20.1u wa=12.6u wb=13.5u
 
 .ends aaf_core
