@@ -1,4 +1,5 @@
-* aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, 1 pF and 10 pF loads
+* aaf bench fixture: supplies, 500 ohm sources at the filter's common mode, kit buffers on the
+* logic pins, 1 pF and 10 pF loads
 
 .param sig_amp=0 sig_freq=2meg cload=1p cm_offset=0 cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0
 + test_level=0 test_delay=20n rst_level=0 rst_delay=10n clk_level=0 clk_delay=50n clk_cycles=1
@@ -24,9 +25,21 @@ xloadp outp 0 cap_cmim w={sqrt(cload/1.5e-3)} l={sqrt(cload/1.5e-3)} m=1
 xloadn outn 0 cap_cmim w={sqrt(cload/1.5e-3)} l={sqrt(cload/1.5e-3)} m=1
 xloadt tout 0 cap_cmim w=81.6u l=81.6u m=1
 
-* logic pins, 1 ns edges; normal mode holds rst_n low so the operating point is defined
-vbw1 bw1 0 dc {bw1_level}
-vbw0 bw0 0 dc {bw0_level}
-vtest test 0 dc 0 pwl(0 0 {test_delay} 0 {test_delay+1n} {test_level})
-vclk clk 0 dc 0 pulse(0 {clk_level} {clk_delay} 1n 1n 24n 50n {clk_cycles})
-vrst rst_n 0 dc 0 pwl(0 0 {rst_delay} 0 {rst_delay+1n} {rst_level})
+* logic pins, each driven by a kit buffer on vddd as the receiver's own logic would drive it,
+* loaded by the pin. The PWL sources give the buffers' inputs 1 ns edges; each pin gets the
+* buffer's own edge and output resistance (sg13g2_buf_1 into the clock's nine flops rises from 10
+* to 90% in 0.19 ns at fast, -40 C).
+* Decks that alter vbw1 and vbw0 move the buffers' inputs. Normal mode holds rst_n low so the
+* operating point is defined.
+.param logic_edge=1n
+vbw1 bw1_in 0 dc {bw1_level}
+vbw0 bw0_in 0 dc {bw0_level}
+vtest test_in 0 dc 0 pwl(0 0 {test_delay} 0 {test_delay+logic_edge} {test_level})
+vclk clk_in 0 dc 0 pulse(0 {clk_level} {clk_delay} {logic_edge} {logic_edge} {25n-logic_edge} 50n {clk_cycles})
+vrst rst_in 0 dc 0 pwl(0 0 {rst_delay} 0 {rst_delay+logic_edge} {rst_level})
+
+xbufbw1 bw1 bw1_in vddd 0 sg13g2_buf_1
+xbufbw0 bw0 bw0_in vddd 0 sg13g2_buf_1
+xbuftest test test_in vddd 0 sg13g2_buf_1
+xbufrst rst_n rst_in vddd 0 sg13g2_buf_1
+xbufclk clk clk_in vddd 0 sg13g2_buf_1

@@ -24,8 +24,8 @@ xl3 ap an bp bn xp xn vt 0 gyrator
 xiso ap an vdd 0 isosw
 
 * Banks a and b off leave the 8.5 MHz band. The sizes follow xc3 and xc4 in aaf_core.
-xc3 xp xn 0 0 0 capbank wbase=48.1u lbase=48.2u wa=24.5u wb=26.1u
-xc4 bp bn 0 0 0 capbank wbase=48.0u lbase=48.1u wa=24.5u wb=26.1u
+xc3 xp xn 0 0 0 capbank wbase=48.27u lbase=48.37u wa=24.59u wb=26.19u
+xc4 bp bn 0 0 0 capbank wbase=48.17u lbase=48.27u wa=24.59u wb=26.19u
 
 * differential probe current into the b port
 iacp 0 bp dc 0 ac 0.5

@@ -215,7 +215,8 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-# The logic's standard cells, which the cell netlist leaves out
+# The standard cells of the logic and of the fixture's logic-pin buffers, which the cell netlist
+# leaves out
 def standard_cells():
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return [f".include {cells}"]
@@ -231,7 +232,7 @@ def bench(run):
         figure(f"{name}_g_us", conductance * 1e6)
 
     # the model and the transistors, each band
-    run_deck("benches/model_ac.sp", "model_ac", run)
+    run_deck("benches/model_ac.sp", "model_ac", run, standard_cells())
     run_deck("benches/ac.sp", "transistor_ac", run, standard_cells())
     for band in BANDS:
         model = cutoff(*response(run / f"model_ac_{band}.txt"))
@@ -261,7 +262,7 @@ def records(run):
         for amplitude in AMPLITUDES_MVPP:
             (run / "model_hd3_point.spice").write_text(
                 f".param sig_amp={amplitude / 4000:g} bw1_level={{{bw1}*vddd}} bw0_level={{{bw0}*vddd}}\n")
-            run_deck("benches/model_hd3.sp", f"model_hd3_{band}_{amplitude}", run)
+            run_deck("benches/model_hd3.sp", f"model_hd3_{band}_{amplitude}", run, standard_cells())
             table = read_wrdata(run / "model_hd3_out.txt")
             found = hd3_dbc(table.scale, table.column(1), 2e6, 4)
             lines.append(f"{band},{amplitude},{found:.2f}")
@@ -274,7 +275,7 @@ def records(run):
     figure("hd3_transistors_8p5_200mvpp_dbc", hd3_dbc(table.scale, table.column(1), 2e6, 4))
 
     # response and group delay
-    run_deck("benches/model_delay.sp", "model_delay", run)
+    run_deck("benches/model_delay.sp", "model_delay", run, standard_cells())
     lines = ["band,frequency_hz,gain_db,group_delay_ns"]
     for band in BANDS:
         table = read_wrdata(run / f"model_delay_{band}.txt")

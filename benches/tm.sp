@@ -37,11 +37,14 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * One transient and one operating point for the three bands. The sequencer runs at the
 * configuration's tolerances up to 450 ns, past the clock's last edge, because looser ones miss
 * or add clock edges in the flops at fast, 85 C. The oscillation then runs at reltol 1e-3 and a
-* charge tolerance of 30 fC, at a third of the cost.
+* charge tolerance of 30 fC, at a third of the cost, with the truncation-error factor at 1 in
+* place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
+* squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
+* four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
 stop when time > 450n
 run
 delete all
-option reltol=1e-3 chgtol=3e-14
+option reltol=1e-3 chgtol=3e-14 trtol=1
 
 * 8.0 MHz first, kicked and grown as the fixed ratio was taken, then 7.5 and 8.5 MHz with the
 * band pins moved while the oscillation runs. The start-up margin is the negative cell's

@@ -8,7 +8,8 @@ T {Test-mode output buffer with a squarer on vt, a level shift and a pad driver 
 T {The ip and in paths are identical down to the level shifter, so the resonator sees equal loads.} 0 -160 0 0 0.2 0.2 {}
 T {The input inverters have the units' finger sizes, so their trip point is the node's common mode, and a diode} 0 -135 0 0 0.2 0.2 {}
 T {load of the same size holds their gain at 1. At gain 100 their Miller capacitance would move f_osc with amplitude.} 0 -110 0 0 0.2 0.2 {}
-T {With en low the first stages are cut off and parked low, the shifter holds, and out is held low.} 0 -85 0 0 0.2 0.2 {}
+T {With en low the first stages are cut off and parked low, the shifter draws no current, and out is held low.}
+T {Stages 4 and 5 run on vt, the filter's rail: sized weak (1/2 and 2/1 um, once 3/0.45 and 6/0.45), so a flip no longer pulls vt down by 3 mV.} 0 -60 0 0 0.2 0.2 {} 0 -85 0 0 0.2 0.2 {}
 C {ipin.sym} -250 0 0 0 {name=p1 lab=ip}
 C {ipin.sym} -250 40 0 0 {name=p2 lab=in}
 C {ipin.sym} -250 80 0 0 {name=p3 lab=en}
@@ -112,30 +113,30 @@ C {lab_pin.sym} 1730 260 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 1770 290 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1770 260 0 0 {name=l64 lab=vss}
 T {enable inverter} 1710 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MP4A l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MP4A l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l65 lab=vt}
 C {lab_pin.sym} -20 520 0 0 {name=l66 lab=a2}
 C {lab_pin.sym} 20 550 0 0 {name=l67 lab=a3}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=vt}
-T {square} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 520 0 0 {name=MP4B l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {square, weak: small crowbar on vt} -40 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 520 0 0 {name=MP4B l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 490 0 0 {name=l69 lab=vt}
 C {lab_pin.sym} 230 520 0 0 {name=l70 lab=b2}
 C {lab_pin.sym} 270 550 0 0 {name=l71 lab=b3}
 C {lab_pin.sym} 270 520 0 0 {name=l72 lab=vt}
-T {square} 210 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 520 0 0 {name=MP5A l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {square, weak: small crowbar on vt} 210 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 520 0 0 {name=MP5A l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 490 0 0 {name=l73 lab=vt}
 C {lab_pin.sym} 480 520 0 0 {name=l74 lab=a3}
 C {lab_pin.sym} 520 550 0 0 {name=l75 lab=a4}
 C {lab_pin.sym} 520 520 0 0 {name=l76 lab=vt}
-T {drive shifter} 460 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 520 0 0 {name=MP5B l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drive shifter, ns edges suffice} 460 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 520 0 0 {name=MP5B l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 490 0 0 {name=l77 lab=vt}
 C {lab_pin.sym} 730 520 0 0 {name=l78 lab=b3}
 C {lab_pin.sym} 770 550 0 0 {name=l79 lab=b4}
 C {lab_pin.sym} 770 520 0 0 {name=l80 lab=vt}
-T {drive shifter} 710 570 0 0 0.2 0.2 {}
+T {drive shifter, ns edges suffice} 710 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 520 0 0 {name=MNZA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 490 0 0 {name=l81 lab=a2}
 C {lab_pin.sym} 980 520 0 0 {name=l82 lab=enb}
@@ -148,54 +149,54 @@ C {lab_pin.sym} 1230 520 0 0 {name=l86 lab=enb}
 C {lab_pin.sym} 1270 550 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1270 520 0 0 {name=l88 lab=vss}
 T {park low when off} 1210 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN4A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN4A l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l89 lab=a3}
 C {lab_pin.sym} -20 780 0 0 {name=l90 lab=a2}
 C {lab_pin.sym} 20 810 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l92 lab=vss}
-T {square} -40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 780 0 0 {name=MN4B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {square, weak: small crowbar on vt} -40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 250 780 0 0 {name=MN4B l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 750 0 0 {name=l93 lab=b3}
 C {lab_pin.sym} 230 780 0 0 {name=l94 lab=b2}
 C {lab_pin.sym} 270 810 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 270 780 0 0 {name=l96 lab=vss}
-T {square} 210 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 780 0 0 {name=MN5A l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {square, weak: small crowbar on vt} 210 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 780 0 0 {name=MN5A l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 750 0 0 {name=l97 lab=a4}
 C {lab_pin.sym} 480 780 0 0 {name=l98 lab=a3}
 C {lab_pin.sym} 520 810 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 520 780 0 0 {name=l100 lab=vss}
-T {drive shifter} 460 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 780 0 0 {name=MN5B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drive shifter, ns edges suffice} 460 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 780 0 0 {name=MN5B l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 750 0 0 {name=l101 lab=b4}
 C {lab_pin.sym} 730 780 0 0 {name=l102 lab=b3}
 C {lab_pin.sym} 770 810 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 770 780 0 0 {name=l104 lab=vss}
-T {drive shifter} 710 830 0 0 0.2 0.2 {}
+T {drive shifter, ns edges suffice} 710 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MLA l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l105 lab=y}
 C {lab_pin.sym} -20 1040 0 0 {name=l106 lab=a4}
 C {lab_pin.sym} 20 1070 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l108 lab=vss}
-T {beats MQA at vt 1.87 V} -40 1090 0 0 0.2 0.2 {}
+T {pulls y low; the mirror is off then} -40 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 1040 0 0 {name=MLB l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 1010 0 0 {name=l109 lab=yb}
 C {lab_pin.sym} 230 1040 0 0 {name=l110 lab=b4}
 C {lab_pin.sym} 270 1070 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 270 1040 0 0 {name=l112 lab=vss}
-T {beats MQB at vt 1.87 V} 210 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1040 0 0 {name=MQA l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pulls yb low, which turns the mirror on} 210 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1040 0 0 {name=MQA l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1010 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 480 1040 0 0 {name=l114 lab=yb}
 C {lab_pin.sym} 520 1070 0 0 {name=l115 lab=y}
 C {lab_pin.sym} 520 1040 0 0 {name=l116 lab=vdd}
-T {weak latch} 460 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 1040 0 0 {name=MQB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror: pulls y up while yb is low; no latch, so no bistable flip} 460 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 1040 0 0 {name=MQB l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 1010 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 730 1040 0 0 {name=l118 lab=y}
+C {lab_pin.sym} 730 1040 0 0 {name=l118 lab=yb}
 C {lab_pin.sym} 770 1070 0 0 {name=l119 lab=yb}
 C {lab_pin.sym} 770 1040 0 0 {name=l120 lab=vdd}
-T {weak latch} 710 1090 0 0 0.2 0.2 {}
+T {mirror diode, 2 um long to limit its current} 710 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MGP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=y}
@@ -284,8 +285,14 @@ C {lab_pin.sym} 1720 2080 0 0 {name=lz7 lab=vss}
 C {lab_pin.sym} 1720 2050 0 0 {name=lz8 lab=vss}
 T {park the first stages low when off} 1460 2100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 2050 0 0 {name=MNZY l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 2020 0 0 {name=lz9 lab=yb}
+C {lab_pin.sym} 1920 2020 0 0 {name=lz9 lab=y}
 C {lab_pin.sym} 1880 2050 0 0 {name=lz10 lab=enb}
 C {lab_pin.sym} 1920 2080 0 0 {name=lz11 lab=vss}
 C {lab_pin.sym} 1920 2050 0 0 {name=lz12 lab=vss}
-T {sets the shifter latch when off: with both pull-downs off it would float} 1860 2100 0 0 0.2 0.2 {}
+T {holds y low when off: with both pull-downs off it would float} 1860 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2050 0 0 {name=MPZY l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2020 0 0 {name=lz13 lab=vdd}
+C {lab_pin.sym} 2080 2050 0 0 {name=lz14 lab=en}
+C {lab_pin.sym} 2120 2080 0 0 {name=lz15 lab=yb}
+C {lab_pin.sym} 2120 2050 0 0 {name=lz16 lab=vdd}
+T {holds the mirror off when off} 2060 2100 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it: headroom, range,
 stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest
 run. Every fault that could be shown with a failing case is listed here with its fix and with the
-run that covers it. A second review of the plan added cases 6 to 10, and a review of the first
-whole circuit cases 11 to 13.
+run that covers it. A second review of the plan added cases 6 to 10, a review of the first
+whole circuit cases 11 to 13, and a review of its numerical stops and CI time cases 14 to 17.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +21,11 @@ whole circuit cases 11 to 13.
        product spreads 1.525 to 1 between slow at 85 C and fast at -40 C, against the 1.5 to 1
        that 20% allows. No centring passes.
      - high
-     - A quarter of each node's capacitance is sg13_hv PMOS gate capacitance in strong inversion,
-       whose oxide corner moves against the MIM. R_B and R_ref are short rppd segments whose
-       contact heads, with a negative tempco and no sheet corner, carry about 15% of the value,
-       with an rsil share to trim the tempco. The typical is centred about 1.5% low.
+     - R_B and R_ref are short rppd segments whose contact heads, with a negative tempco and no
+       sheet corner, carry about 15% of the value, with an rsil share to trim the tempco. A
+       quarter of each node in sg13_hv gate oxide, whose corner moves against the MIM's, was
+       taken out again under case 14; the nodes are all MIM and the typical sits about 2.2% low,
+       midway between the two crossings.
      - rows fc_typ and fc over the whole grid; the crossings target (slow transistors with fast
        passives and the reverse, at -40 and 85 C), which records its results
    * - 2
@@ -106,10 +107,10 @@ whole circuit cases 11 to 13.
      - high
      - Four unit inverters a side, R_ref a quarter, the probe current at ten units. 30
        fixed-seed samples of the tuning loop's block bench at tt (``make tuning-mismatch``) give
-       sigma of the replica's gm 0.82% of its mean. The typical is centred about 1.5% low. Half
-       of each node in hv gate oxide (±4% at the corners against the MIM's ±10%) narrowed the
-       crossings further, but made ngspice lose the operating point at cold fast points, so the
-       quarter share of case 1 stays.
+       sigma of the replica's gm 0.82% of its mean. The typical is centred about 1.5% low, and
+       about 2.2% low since case 14. Half of each node in hv gate oxide narrowed the aligned
+       corners but made ngspice lose the operating point at cold fast points; under case 14 the
+       gate share went altogether.
      - project rows fc_mismatch (within 20%) and fc_typ_mismatch (within 6%), five fixed-seed
        samples of the ac bench at every corner; the crossings with mismatch, recorded in
        "Crossings of transistor and passive corners"
@@ -123,8 +124,9 @@ whole circuit cases 11 to 13.
      - The fixture gives the input common mode the mixer's own reference: a 10 kOhm, 20 pF
        low-pass from vcm and an offset source, with the 500 ohm source resistors. The nodesets
        written for Newton are gone. Half of each node in gate oxide made ngspice lose the
-       operating point from zero at cold fast points, so the gate share is back to a quarter.
-       A relative pivot threshold of 1e-2 keeps the transients through the logic's clock edges.
+       operating point from zero at cold fast points, so the gate share went back to a quarter
+       (and under case 14 to none). A relative pivot threshold of 1e-2 keeps the transients
+       through the logic's clock edges.
        Runs that still give no figure stand in the pending list (failure notes on the operating
        point from zero and on the test-mode run at fast and -40 C).
      - project rows fc_cm_offset and fc_typ_cm_offset (the mixer's common mode 100 mV above and
@@ -147,6 +149,46 @@ whole circuit cases 11 to 13.
        6,800, ac 3,480, model 990, the gate-share fault 730), over the 30 minutes aimed at, and
        it stands as the pending row ci_time. The model's block deck runs its transient operating
        point for 3 us and carries no dummy load on the rail, which took it from 37 to 13 s a run.
+   * - 14
+     - Operating point lost with mismatch. Fixed-seed samples 2 and 3 at the fast corner stopped
+       with "Transient op failed, timestep too small" in the hd3 and ac benches, and sample 2 at
+       ff transistors with slow passives, with a quarter of each node in PMOS gate oxide. They
+       ran through with those devices as linear capacitors.
+     - high
+     - The capbank cell lost its gate-share PMOS and its vdd pin; every node is MIM, the units'
+       own capacitance counted, and the nodes 0.35% larger put the typical about 2.2% low,
+       midway between the crossings. The spread is wider than with the gate share (failure note
+       "Gate share removed from the node capacitors"). At fast, -40 C, 3.0 V the operating point
+       was then lost with the 10 ns steps of the transient from zero, with trouble at the
+       band-select net, and found with 5 ns steps.
+     - project rows fc_mismatch and hd3_mismatch at every corner, every sample with a figure;
+       ``make crossings`` with its mismatch samples, recorded in "Crossings of transistor and
+       passive corners"
+   * - 15
+     - Test mode at fast, -40 C, 3.0 V. ngspice stopped at the test buffer's first flip, at a zero
+       crossing of the growing oscillation on n4, after eleven attempts with solver settings.
+     - high
+     - Saving every node over the failing run showed the squarer's stage 4 and the shifter's
+       cross-coupled latch flipping inside one 5 ns step. The shifter is now a PMOS current
+       mirror with no bistable node (failure note "Test-mode run stops at fast and -40 C").
+       Later stops at comparator flips at other points: see the pending list.
+     - rows testmode_7p5, testmode_8p0, testmode_8p5 and osc_start at every corner
+   * - 16
+     - Logic pins driven by ideal sources: clk, rst_n and test with 1 ns edges and bw1 and bw0 as
+       DC levels, where the specification asks for a real source impedance.
+     - medium
+     - The fixture drives every logic pin through an sg13g2_buf_1 on vddd, its input from a PWL
+       with 1 ns edges (0.19 ns from 10 to 90% on clk at fast, -40 C).
+     - the tm and startup benches at every corner, and every other bench, with the buffers in
+       the fixture
+   * - 17
+     - CI time: 2,371 s on 8 cores, with tm at 6,800 CPU-seconds (three operating-point
+       transients of 10 us a point) and 990 CPU-seconds of ac samples that never converged.
+     - medium
+     - The tm bench takes one operating point a point and switches the bands inside one
+       transient; the operating point's transient runs 4 us in place of 10; no sample runs
+       without a figure.
+     - .ci/run prints its elapsed time and each bench's time
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -39,12 +39,21 @@ xwoutn outn vss cparasitic C=6f
 xiso2 n2p n2n iso vss isosw
 xiso5 x5p x5n iso vss isosw
 
-* node capacitors
-xc1 x1p x1n sa sb vss capbank wbase=22.6u lbase=22.7u wa=12.6u wb=13.5u
-xc2 n2p n2n sa sb vss capbank wbase=40.8u lbase=40.9u wa=20.9u wb=22.3u
-xc3 x3p x3n sa sb vss capbank wbase=48.1u lbase=48.2u wa=24.5u wb=26.1u
-xc4 n4p n4n sa sb vss capbank wbase=48.0u lbase=48.1u wa=24.5u wb=26.1u
-xc5 x5p x5n sa sb vss capbank wbase=40.8u lbase=40.9u wa=20.9u wb=22.3u
-xc6 outp outn sa sb vss capbank wbase=20.1u lbase=20.1u wa=12.6u wb=13.5u
+* node capacitors: the base pair sets the 8.5 MHz band, bank a brings the node to 8.5/8.0 of
+* that and banks a and b to 8.5/7.5. Every side is 0.35% over the node values above, which puts
+* the typical cut-off about 2.2% low, midway between the two crossings of transistor and passive
+* corners (record "Crossings of transistor and passive corners").
+* x1 (L1): 3.88 pF less the five units on it and 24 fF of wire
+xc1 x1p x1n sa sb vss capbank wbase=22.68u lbase=22.78u wa=12.64u wb=13.55u
+* n2 (C2): 10.59 pF less its two units, L3's port, the isolation switch and 6 fF of wire
+xc2 n2p n2n sa sb vss capbank wbase=40.94u lbase=41.04u wa=20.97u wb=22.38u
+* x3 (L3): 14.47 pF less the gyrator's own internal-node capacitance
+xc3 x3p x3n sa sb vss capbank wbase=48.27u lbase=48.37u wa=24.59u wb=26.19u
+* n4 (C4): 14.47 pF less the ports of L3 and L5 and the test-mode cells
+xc4 n4p n4n sa sb vss capbank wbase=48.17u lbase=48.27u wa=24.59u wb=26.19u
+* x5 (L5): 10.59 pF less the gyrator's internal node and the isolation switch
+xc5 x5p x5n sa sb vss capbank wbase=40.94u lbase=41.04u wa=20.97u wb=22.38u
+* n6 (C6): 3.88 pF less the 1 pF load, the RL unit, L5's port and 6 fF of wire
+xc6 outp outn sa sb vss capbank wbase=20.17u lbase=20.17u wa=12.64u wb=13.55u
 
 .ends aaf_core

@@ -9,7 +9,7 @@ from aafmeas.testmode import TEST_RATIO, cutoff_from_count, estimate
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The answers below are worked by hand for this ratio: fc = count / gate * 1.9374.
+# The answers below are worked out from this ratio outside the package: fc = count / gate * 1.9374.
 HAND_RATIO = 1.9374
 
 

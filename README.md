@@ -6,9 +6,10 @@ L3, C4, L5, C6, RL, built from one transconductor unit: Nauta's six-inverter cel
 The cut-off is 7.5, 8.0 or 8.5 MHz, selected by the pins bw[1:0], and it is untrimmed. A replica loop
 holds every unit's transconductance at 1/R of an on-chip rppd and rsil resistor by moving the
 inverters' shared supply rail vt, so the cut-off follows the RC product of that resistor and the
-node capacitors. A quarter of each node capacitor is PMOS gate capacitance, whose oxide corner
-moves against the MIM's, which keeps the untrimmed spread inside 20%. The gyrator core is drawn in
-KLayout (layout/gyrator.py), and the whole-filter benches simulate it as extracted.
+node capacitors, which are all MIM. The resistor's short rppd segments, whose contact heads carry
+a negative tempco and no sheet corner, narrow the untrimmed spread enough to stay inside 20%. The
+gyrator core is drawn in KLayout (layout/gyrator.py), and the whole-filter benches simulate it as
+extracted.
 
 In test mode the middle inductor and its shunt capacitor become a resonator at fc/1.937, a
 negative-resistance cell keeps it oscillating, and a buffer drives the frequency to the tester on

@@ -16,10 +16,13 @@ heads of the segments have a negative tempco against the body's positive one. Th
 unit inverters on each side and a probe current of ten units, so that the inverters' offset moves
 the cut-off little (see "Mismatch" below).
 
-The node capacitors are floating MIM pairs with swapped plates, plus sg13_hv PMOS gate capacitance in
-strong inversion for about a quarter of each node. The oxide corner of the gate share moves against
-the MIM corner, which narrows the untrimmed spread of the cut-off. Two banks of MIM, switched by NMOS
-devices to ground, lower the cut-off from 8.5 to 8.0 and 7.5 MHz.
+The node capacitors are floating MIM pairs with swapped plates, so both sides carry the same
+bottom-plate load, and the units' own input and output capacitance is counted in each node. Two
+banks of MIM, switched by NMOS devices to ground, lower the cut-off from 8.5 to 8.0 and 7.5 MHz.
+An earlier revision took a quarter of each node from sg13_hv PMOS gate capacitance, whose oxide
+corner moves against the MIM's. That narrowed the spread by only about 1% at the aligned corners,
+and ngspice lost the operating point of some mismatch samples with it, so the nodes are now all
+MIM (failure note "Gate share removed from the node capacitors").
 
 In test mode the control logic closes two switches that short nodes n2 and x5 differentially. The
 middle inductor and its node capacitor then ring at about fc/1.937. A current-starved unit of reversed

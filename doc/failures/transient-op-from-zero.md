@@ -94,3 +94,7 @@ with ideal drive runs through. So the failure needs the gate share and the rail 
 device charges together. It is still not located at one device. The rows fc_mismatch_7p5,
 fc_mismatch_8p0, fc_mismatch_8p5 and hd3_mismatch stay on the pending list, met by the 13
 samples that simulate.
+
+Closed by removing the gate share (note "Gate share removed from the node capacitors"): with all-MIM
+nodes every fast mismatch sample of the ac and hd3 benches finds its operating point, with the
+transient from zero at 5 ns steps.
