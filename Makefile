@@ -76,8 +76,10 @@ CROSSINGS := ss_fast_passives ff_slow_passives
 CROSSING_POINTS := --at temp=-40,85 --at vdd=3.0,3.6 --at cload=1p --at cm_offset=0
 CROSSING_BENCHES := ac tm startup stab cmstep
 
-# The two crossings run side by side, each with its four points at once.
+# The two crossings run side by side, each with four runs at once, so that no more ngspice runs
+# than the machine's eight cores run together.
 CROSSING_RUNS := $(CROSSINGS:%=crossing-%)
+CROSSING_JOBS := -j 4
 
 crossings: deps netlists build/layout/gyrator.gds
 	@rm -rf build/crossings
@@ -89,12 +91,12 @@ $(CROSSING_RUNS): crossing-%:
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $*"; \
-	  signoff sim crossings/aaf-crossings.toml $$bench --corner $* $(CROSSING_POINTS) --samples 0 \
+	  signoff sim crossings/aaf-crossings.toml $$bench --corner $* $(CROSSING_POINTS) --samples 0 $(CROSSING_JOBS) \
 	    --out build/crossings/$$bench-$* > build/crossings/$$bench-$*.log 2>&1; \
 	  grep -h "^$$bench \|^row " build/crossings/$$bench-$*.log; \
 	done > build/crossings/$*.txt; \
 	echo "== ac with mismatch at $*" >> build/crossings/$*.txt; \
-	signoff sim crossings/aaf-crossings.toml ac --corner $* $(CROSSING_POINTS) --samples 5 \
+	signoff sim crossings/aaf-crossings.toml ac --corner $* $(CROSSING_POINTS) --samples 5 $(CROSSING_JOBS) \
 	  --out build/crossings/ac-mismatch-$* > build/crossings/ac-mismatch-$*.log 2>&1; \
 	grep -h "^ac \|^row " build/crossings/ac-mismatch-$*.log >> build/crossings/$*.txt
 

@@ -19,15 +19,17 @@ the cut-off little (see "Mismatch" below).
 The node capacitors are floating MIM pairs with swapped plates, so both sides carry the same
 bottom-plate load, and the units' own input and output capacitance is counted in each node. Two
 banks of MIM, switched by NMOS devices to ground, lower the cut-off from 8.5 to 8.0 and 7.5 MHz.
-An earlier revision took a quarter of each node from sg13_hv PMOS gate capacitance, whose oxide
-corner moves against the MIM's. That narrowed the spread by only about 1% at the aligned corners,
-and ngspice lost the operating point of some mismatch samples with it, so the nodes are now all
-MIM (failure note "Gate share removed from the node capacitors").
+The nodes are sized to put the typical cut-off about 2.2% low, midway between the crossings of
+transistor and passive corners. An earlier revision took a quarter of each node from sg13_hv PMOS
+gate capacitance; ngspice lost the operating point of some mismatch samples with it, and the
+oxide's corner moves with the MIM's at the fast crossing, so the nodes are now all MIM (failure
+note "Gate share removed from the node capacitors").
 
 In test mode the control logic closes two switches that short nodes n2 and x5 differentially. The
 middle inductor and its node capacitor then ring at about fc/1.937. A current-starved unit of reversed
 polarity on n4 supplies negative conductance, a small current kick starts the oscillation, and a
-buffer squares it onto tout.
+buffer squares it on vt, shifts it to vdd through a PMOS current mirror and drives it onto tout.
+The buffer draws no current in normal mode.
 
 ## Pins
 
@@ -73,7 +75,10 @@ The oscillator runs at fc/1.9374, so the tester's step is a count of tout over a
 
 1. Set bw[1:0] to the band under test and raise rst_n and test.
 2. Give clk at least 8 rising edges (up to 50 MHz), then stop it or leave it running.
-3. Wait at least 1 us after the eighth edge. The tm bench counts tout from 1.1 us after it.
+3. Wait at least 1 us after the eighth edge, and 0.5 us after any change of bw[1:0]. The tm
+   bench kicks the 8.0 MHz band, counts tout from 1.5 to 2.5 us, then changes the band pins
+   with the oscillator running and counts each of the other bands over the last microsecond of
+   its 1.5 us.
 4. Count rising edges of tout over a gate time, for example 1 ms.
 5. The cut-off is fc = count / gate x 1.9374. One edge in a 1 ms gate is 1.94 kHz of fc.
 6. Lower test to return to normal mode.
@@ -100,7 +105,9 @@ of the tm bench's deck from `signoff sim signoff/aaf.toml tm --corner tt --at te
 convergence: gear at reltol 1e-5 gave 1.9378 and the trapezoidal rule at reltol 1e-4 gave 1.9370.
 It is kept in `aafmeas/testmode.py`. The tm bench runs the oscillation with gear at reltol 1e-3,
 which reads the frequency about 0.3% low, so the test-mode errors below sit about 0.3 points low
-against what a tester would count.
+against what a tester would count. The test buffer's squarer and level shift changed after the
+ratio was measured (failure note "Test-mode run stops at fast and -40 C"); its input stages, which
+load the resonator, did not, and the ratio was not measured again.
 
 ## Characteristics
 
@@ -123,62 +130,62 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 
 | row | parameter | limit | min | typ | max | view | met |
 |---|---|---|---|---|---|---|---|
-| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.72% | -1.48% | schematic | met |
-| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -1.92% | -1.70% | -1.48% | schematic | met |
-| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -1.91% | -1.66% | -1.46% | schematic | met |
-| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -15.0% | -1.80% | 14.8% | schematic | met |
-| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -14.8% | -1.80% | 14.6% | schematic | met |
-| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -14.7% | -1.77% | 14.3% | schematic | met |
-| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.354% | 0.356% | 0.358% | schematic | met |
-| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.357% | 0.361% | 0.365% | schematic | met |
-| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.366% | 0.366% | 0.367% | schematic | met |
+| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -2.57% | -2.48% | -2.24% | schematic | met |
+| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -2.53% | -2.45% | -2.22% | schematic | met |
+| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -2.55% | -2.48% | -2.22% | schematic | met |
+| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -18.0% | -2.50% | 17.7% | schematic | met |
+| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -18.0% | -2.48% | 17.7% | schematic | met |
+| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -17.9% | -2.50% | 17.7% | schematic | met |
+| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.290% | 0.296% | 0.302% | schematic | met |
+| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.277% | 0.283% | 0.288% | schematic | met |
+| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.296% | 0.302% | 0.307% | schematic | met |
 | `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
-| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
-| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.8 dB | 36.0 dB | 36.3 dB | schematic | met |
-| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met |
-| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | none written | none written | none written |  | no figure at some points (pending) |
-| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.4 dBc | -64.6 dBc | -58.3 dBc | schematic | met (stretch) |
-| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
-| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
-| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | none written | none written | none written |  | no figure at some points (pending) |
+| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.3 dB | schematic | met |
+| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.8 dB | 36.0 dB | 36.4 dB | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.5 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.8 dBc | -72.1 dBc | -57.6 dBc | schematic | met |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.5 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.443% | -0.103% | 0.132% | schematic | met |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.574% | -0.182% | 0.108% | schematic | met |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.775% | -0.364% | -0.0599% | schematic | met |
 | `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
 | `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
-| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.24 us | 9.67 us | schematic | met |
-| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | none written | none written | none written |  | no figure at some points (pending) |
-| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.0 deg | 73.9 deg | 79.4 deg | schematic | met |
-| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.0 ns | 68.3 ns | 87.6 ns | schematic | met |
-| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.497% | -0.402% | -0.303% | model | met |
-| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.588% | -0.440% | -0.360% | model | met |
-| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.594% | -0.527% | -0.461% | model | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.90 us | 8.24 us | 9.67 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 242 mV | 282 mV | 303 mV | schematic | met |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 66.0 deg | 75.5 deg | 80.7 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 45.8 ns | 59.1 ns | 83.2 ns | schematic | met |
+| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.645% | -0.471% | -0.379% | model | met |
+| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.715% | -0.570% | -0.437% | model | met |
+| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.805% | -0.626% | -0.481% | model | met |
 | `logic_bench` | failed checks and unknown outputs in the logic bench and its reset test | at most 0 | 0 | 0 | 0 | RTL and gate netlist | met |
 | `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 14.7 ns | 14.7 ns | 14.7 ns | routed, stock flow | met |
 | `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.113 ns | 0.113 ns | 0.113 ns | routed, stock flow | met |
 | `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
-| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
-| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.19% | -1.69% | -1.43% | schematic | met |
-| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
-| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.21% | -1.69% | -1.44% | schematic | met |
-| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | none written | none written | none written |  | no figure at some points (pending) |
-| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.22% | -1.67% | -1.43% | schematic | met |
-| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -15.0% | -1.54% | 14.8% | schematic | met |
-| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.47% | schematic | met |
-| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -14.8% | -1.54% | 14.5% | schematic | met |
-| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -1.60% | -1.54% | -1.48% | schematic | met |
-| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.2% | schematic | met |
-| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -1.58% | -1.52% | -1.46% | schematic | met |
-| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -15.1% | -1.54% | 14.9% | schematic | met |
-| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -1.67% | -1.54% | -1.40% | schematic | met |
-| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -14.9% | -1.54% | 14.6% | schematic | met |
-| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -1.68% | -1.54% | -1.40% | schematic | met |
-| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -14.7% | -1.52% | 14.3% | schematic | met |
-| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -1.66% | -1.52% | -1.38% | schematic | met |
-| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.323% | -0.188% | 0.243% | schematic | met |
-| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.499% | -0.293% | 0.181% | schematic | met |
-| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.617% | -0.467% | 0.0633% | schematic | met |
+| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -19.1% | -2.06% | 18.0% | schematic | met |
+| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.65% | -2.06% | -1.87% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -19.1% | -2.05% | 18.0% | schematic | met |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.65% | -2.05% | -1.86% | schematic | met |
+| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | -19.1% | -2.03% | 18.1% | schematic | met |
+| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.64% | -2.03% | -1.82% | schematic | met |
+| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.7% | schematic | met |
+| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -2.32% | -2.26% | -2.20% | schematic | met |
+| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.7% | schematic | met |
+| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -2.29% | -2.24% | -2.18% | schematic | met |
+| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -17.9% | -2.23% | 17.7% | schematic | met |
+| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -2.30% | -2.23% | -2.17% | schematic | met |
+| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.8% | schematic | met |
+| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -2.39% | -2.26% | -2.13% | schematic | met |
+| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.8% | schematic | met |
+| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -2.37% | -2.24% | -2.10% | schematic | met |
+| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.9% | schematic | met |
+| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.39% | -2.24% | -2.08% | schematic | met |
+| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.413% | -0.252% | 0.267% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.551% | -0.309% | 0.249% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.798% | -0.547% | 0.0615% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d43dafd).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 9416eeb).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -271,14 +278,16 @@ The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block d
 In the CI run of d43dafd the model's cut-off lies -0.59 to -0.30% from
 the transistors' over every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
-at both crossings, 3.0 and 3.6 V, -40 and 85 C, after that run) gives -0.60 to -0.32%.
+at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of d43dafd, with the gate share)
+gave -0.60 to -0.32%; it was not run again on the all-MIM banks.
 
 With mismatch the block deck and the whole filter each draw their own offsets, the tuning loop's
 replica among them, so the model then stands for another die. Five fixed-seed samples at tt,
-3.3 V, 27 C give -2.28 to +1.47% (`signoff sim signoff/aaf.toml model --corner tt --samples 5`
-after the fix in the failure note on a negative output conductance), and samples 1, 4 and 5 at
-fast, 3.6 V, 85 C give -2.08 to +1.48%. Samples 2 and 3 there lose the whole filter's operating
-point, as in the ac bench. The locked model rows are judged without mismatch.
+3.3 V, 27 C gave -2.28 to +1.47% (`signoff sim signoff/aaf.toml model --corner tt --samples 5`
+after the fix in the failure note on a negative output conductance, on the circuit of d43dafd),
+and samples 1, 4 and 5 at fast, 3.6 V, 85 C gave -2.08 to +1.48%; samples 2 and 3 there lost the
+whole filter's operating point with the gate share. These were not run again on the all-MIM
+banks. The locked model rows are judged without mismatch.
 
 Records that are too long for CI come from the model through `make model-records` and are kept in
 "Records from the model": HD3 against amplitude in each band and the response with its group
