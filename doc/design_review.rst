@@ -160,7 +160,9 @@ whole circuit cases 11 to 13, and a review of its numerical stops and CI time ca
        midway between the crossings. The spread is wider than with the gate share (failure note
        "Gate share removed from the node capacitors"). At fast, -40 C, 3.0 V the operating point
        was then lost with the 10 ns steps of the transient from zero, with trouble at the
-       band-select net, and found with 5 ns steps.
+       band-select net, and found with 5 ns steps. The corners then leave about 2 points for
+       mismatch where 3 sigma is about 2.7, and the five samples stay inside 20% by 0.87 points
+       at the worst (slow); that margin stands in the pending list as fc_corner_margin.
      - project rows fc_mismatch and hd3_mismatch at every corner, every sample with a figure;
        ``make crossings`` with its mismatch samples, recorded in "Crossings of transistor and
        passive corners"
@@ -170,8 +172,11 @@ whole circuit cases 11 to 13, and a review of its numerical stops and CI time ca
      - high
      - Saving every node over the failing run showed the squarer's stage 4 and the shifter's
        cross-coupled latch flipping inside one 5 ns step. The shifter is now a PMOS current
-       mirror with no bistable node (failure note "Test-mode run stops at fast and -40 C").
-       Later stops at comparator flips at other points: see the pending list.
+       mirror with no bistable node, its squarer stages on vt are weak, and the oscillation
+       runs with the truncation-error factor at 1 (failure note "Test-mode run stops at fast and
+       -40 C"). A stop on the clock edge that came with the kit buffers of case 16 went with 1 nS
+       on every node (failure note "Test-mode run stops on a clock edge with kit buffers on the
+       logic pins"). Every point of the grid then simulates.
      - rows testmode_7p5, testmode_8p0, testmode_8p5 and osc_start at every corner
    * - 16
      - Logic pins driven by ideal sources: clk, rst_n and test with 1 ns edges and bw1 and bw0 as

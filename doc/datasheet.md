@@ -195,25 +195,25 @@ layout where every cell ran from its extracted layout.
 
 <!-- characteristics: end -->
 
-The tightest margins of this run, with the limit: cut-off at every corner 5.0 points (-15.0%,
-slow, -40 C, 3.6 V), with mismatch 3.4 points (-16.6%, slow sample 4), at tt 4.1 points (-1.92%,
--40 C, 3.6 V) and with tt mismatch 2.8 points (-3.22%, sample 3); attenuation 5.7 dB; HD3 18.3 dB
-(-58.3 dBc) and with mismatch 16.8 dB; test-mode error 2.5 points (-0.48%); amplitude 190 mV;
-noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V); settling of the rail 40 us; phase
-margin 19 deg (64.0 deg at fast, -40 C, 3.0 V); common-mode settling 412 ns; drift 4.6 points;
-the model 2.4 points (-0.59%); hold slack 0.11 ns. At the crossings the cut-off with mismatch
-comes within 1.9 points of its limit, the test-mode error within 2.2 points (-0.80%) and the
-amplitude 181 mV above its limit (below).
+The tightest margins of this run, with the limit: cut-off at every corner 2.0 points (-17.99%,
+slow, 85 C, 3.0 V), with mismatch 0.87 points (-19.13%, slow sample 1), at tt 3.4 points
+(-2.57%, 85 C, 3.0 V) and with tt mismatch 2.35 points (-3.65%, sample 1); attenuation 5.7 dB;
+HD3 18.6 dB (-58.6 dBc) and with mismatch 17.6 dB; test-mode error 2.2 points (-0.77%);
+amplitude 192 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
+settling of the rail 40 us; phase margin 21 deg (66.0 deg at fast, -40 C, 3.0 V); common-mode
+settling 417 ns; drift 4.7 points; the model 2.2 points (-0.80%); hold slack 0.11 ns.
 
-Three groups of runs give no figure, and their rows stand in the pending list. signoff writes no
-value for such a row, so the table reads "none written", and the figures of the other points are
-given here from the post scripts' logs of the same run. At fast, -40 C, 3.0 V ngspice stops
-2.32 us into the test-mode transient (failure note "Test-mode run stops at fast and -40 C"). The
-other 11 points give a test-mode error of -0.48 to +0.19% and an amplitude of 240 to 300 mV.
-Mismatch samples 2 and 3 at the fast corner lose their operating point in the ac and HD3 benches
-(failure note "Operating point from zero lost at the fast corner"). The other 13 samples give a
-cut-off error of -16.6 to +14.8% and HD3 of -72.7 to -56.8 dBc. Both are numerical stops, with
-NaN on every node, and not a circuit that fails to work.
+The cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.7% over the
+corners, with about 1% more at the crossings (below). The nodes are sized to put the typical about
+2.2% low, which balances the two crossings; the slow corner and the crossing of ff transistors
+with slow passives then leave about 2 points for mismatch, where 3 sigma of the cut-off is about
+2.5 to 2.7 points (the five samples' standard deviation is 0.83 to 0.91% at each corner in
+this run). The five fixed-seed samples of each
+corner stay inside 20%, by 0.87 points at the worst. This stands in the pending list as
+fc_corner_margin.
+
+Every run of this sign-off gave a figure: every mismatch sample and every test-mode point
+simulated.
 
 ![Test-mode estimate against the measured cut-off](testmode.png)
 
@@ -221,22 +221,17 @@ The plot is written by `scripts/plot_testmode.py` (`make datasheet`) from the tm
 sign-off run, with the estimate taken as f_osc x 1.9374.
 
 Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends,
-0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -1.68 to -1.38% over the three bands in
-the CI run of d43dafd, and the test-mode error at every corner -0.62 to +0.24%.
+0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.39 to -2.08% over the three bands,
+and the test-mode error at every corner -0.80 to +0.27%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
 fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
 a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
-1.8 percentage points.
+1.8 percentage points (-3.65 to -1.82%), at slow -19.13 to -17.26% and at fast +16.12 to +18.06%.
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
-85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of dabe416, schematic with the gyrator extracted, not part of CI). The circuit has not
-changed since then but for the capbank's gate-share pins, which aaf_core ties to the same nodes.
-The cut-off reads +16.5 to +17.3% with ss transistors and fast passives and -16.2 to -16.5% with ff transistors and slow passives, and with the five mismatch
-samples +14.4 to +17.4% and -16.1 to -18.1%, inside 20% by 1.9 percentage points at the worst.
-One sample at ff with slow passives and 85 C has no figure, for the reason above. The test-mode
-error there is -0.80 to +0.31%, and the amplitude 231 to 312 mV.
+85 C, are recorded with every figure in "Crossings of transistor and passive corners" (CROSSINGS_RUN,
+schematic with the gyrator extracted, not part of CI). CROSSINGS_TEXT
 
 ![Frequency response of the three bands](response.png)
 
@@ -316,11 +311,11 @@ a worst setup slack of 14.7 ns and a worst hold slack of 0.11 ns, after the flow
 | planted fault | what it does | caught by |
 |---|---|---|
 | tuneamp_inputs_swapped | the tuning amplifier's inputs swapped | row startup |
-| gate_share_open | x3's gate-share capacitors left unconnected in aaf_core, the capbank cell intact | row model_8p5 (the model reads about -11.6% at tt, 3.3 V, 27 C) |
+| capbank_plate_open | the n-side plate of x3's capacitor bank on a misspelt net in aaf_core, the capbank cell intact | row model_8p5 (the model reads +33.2 to +34.1% against the transistors, whose cut-off falls to about 6.16 MHz at tt) |
 | sequencer_order | the negative-resistance cell enabled four cycles before the isolation switches close | row logic_bench |
 | gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
 
-All four were caught in the CI run of d43dafd.
+All four were caught in the CI run of RUNNAME.
 
 ## Open items
 

@@ -43,3 +43,8 @@ Found on the way: gear at the bench's 5 ns limit and reltol 1e-3 reads the oscil
 low against runs at reltol 1e-5 or on the trapezoidal rule. The fixed ratio, 1.9374, comes from
 those converged runs on the typical schematic at 8.0 MHz, because the tester sees the circuit and
 not the integration, so the bench's test-mode error reads about 0.3 points low.
+
+The run-through is fragile. With the operating point's transient at 3 us in place of 4 us, which
+moved vt by under 50 nV and vcm by under 0.5 uV, the point at fast, -40 C, 3.6 V stopped again at a
+flip, 2.48 us into the test-mode transient (the clean-clone CI run of bc29c72, ended once it had
+stopped), so the configuration keeps 4 us.
