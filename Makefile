@@ -85,7 +85,8 @@ crossings: deps netlists build/layout/gyrator.gds
 	@rm -rf build/crossings
 	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
 	@cat $(CROSSINGS:%=build/crossings/%.txt)
-	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
+	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md \
+	    '`make crossings`'" of $$(git rev-parse --short HEAD)"
 
 $(CROSSING_RUNS): crossing-%:
 	@mkdir -p build/crossings

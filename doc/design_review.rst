@@ -162,7 +162,9 @@ whole circuit cases 11 to 13, and a review of its numerical stops and CI time ca
        was then lost with the 10 ns steps of the transient from zero, with trouble at the
        band-select net, and found with 5 ns steps. The corners then leave about 2 points for
        mismatch where 3 sigma is about 2.7, and the five samples stay inside 20% by 0.87 points
-       at the worst (slow); that margin stands in the pending list as fc_corner_margin.
+       at the worst corner (slow) and by 0.65 points at the crossings (ff with slow passives);
+       that margin stands in the pending list as fc_corner_margin. Every sample at every corner
+       and crossing simulates.
      - project rows fc_mismatch and hd3_mismatch at every corner, every sample with a figure;
        ``make crossings`` with its mismatch samples, recorded in "Crossings of transistor and
        passive corners"
@@ -193,7 +195,11 @@ whole circuit cases 11 to 13, and a review of its numerical stops and CI time ca
      - The tm bench takes one operating point a point and switches the bands inside one
        transient; the operating point's transient runs 4 us in place of 10; no sample runs
        without a figure.
-     - .ci/run prints its elapsed time and each bench's time
+     - .ci/run prints its elapsed time and each bench's time. On a clean clone of d8f2090 the
+       whole of CI took 1663 s on 8 cores (tm 3,981 CPU-seconds, ac 1,657, hd3 1,143, the
+       faults 405 s, bound by the planted capbank fault's model bench on the two cores that
+       signoff gives each of three faults). A run of 9416eeb, the same circuit, took 1846 s
+       while other simulations shared the machine.
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -35,14 +35,15 @@ tout.
 
 The figures come from the schematic with the gyrator core extracted: the two gyrators (L3 and L5)
 from their drawn layout, every other analog block at transistor level with estimated wire loads,
-and the control logic as its synthesised standard-cell netlist at transistor level. The model rows
-compare the Verilog-A model's cut-off with those transistors, and the logic rows come from the
-logic's testbench and its stock OpenROAD flow. The table below is from `signoff run
-signoff/aaf.toml` of d43dafd, run through `.ci/run` on a clean clone: SIGNOFF OPEN, with every
-open row in `signoff/pending`, all four planted faults caught, and `signoff run
-signoff/gyrator.toml` at SIGNOFF PASS. The whole of CI took 2371 s on 8 cores, more than the 30
-minutes aimed at (pending row ci_time). The datasheet gives the conditions, the figures of the
-rows that signoff left without a value, and the records that are not part of CI.
+and the control logic as its synthesised standard-cell netlist at transistor level, its pins
+driven by kit buffers. The model rows compare the Verilog-A model's cut-off with those
+transistors, and the logic rows come from the logic's testbench and its stock OpenROAD flow. The
+table below is from `signoff run signoff/aaf.toml` of d8f2090, run through `.ci/run` on a clean
+clone: SIGNOFF PASS, with every row met at every point and every mismatch sample, all three of its
+planted faults caught, and `signoff run signoff/gyrator.toml` at SIGNOFF PASS with the fourth. The
+whole of CI took 1663 s on 8 cores, inside the 30 minutes aimed at. One project row stands in
+`signoff/pending`: the margin that the corners leave for mismatch. The datasheet gives the
+conditions, the margins and the records that are not part of CI.
 
 <!-- characteristics: begin -->
 
@@ -103,7 +104,7 @@ rows that signoff left without a value, and the records that are not part of CI.
 | `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.551% | -0.309% | 0.249% | schematic | met |
 | `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.798% | -0.547% | 0.0615% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 9416eeb).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d8f2090).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,

@@ -114,12 +114,13 @@ load the resonator, did not, and the ratio was not measured again.
 The figures come from the schematic with the gyrator core extracted: every analog block at
 transistor level, the gyrators (L3 and L5) from their drawn layout with the parasitics that
 extraction finds, the other blocks with estimated wire loads, and the control logic as its
-synthesised netlist of the kit's standard cells at transistor level. The model rows compare the
+synthesised netlist of the kit's standard cells at transistor level, its pins driven by
+sg13g2_buf_1 cells as the receiver's own logic would drive them. The model rows compare the
 model's cut-off with those transistors, and the logic rows come from the logic's testbench and
 its stock flow. signoff writes "schematic" as the view of every row because some cells run from
 their schematics.
 
-Every figure is from `signoff run signoff/aaf.toml` of d43dafd, run through `.ci/run` on a
+Every figure is from `signoff run signoff/aaf.toml` of d8f2090, run through `.ci/run` on a
 clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
 3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
 common mode at vcm unless the row says otherwise. Mismatch runs use five fixed seeds at each
@@ -185,7 +186,7 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 | `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.551% | -0.309% | 0.249% | schematic | met |
 | `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.798% | -0.547% | 0.0615% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 9416eeb).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d8f2090).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -204,12 +205,12 @@ settling of the rail 40 us; phase margin 21 deg (66.0 deg at fast, -40 C, 3.0 V)
 settling 417 ns; drift 4.7 points; the model 2.2 points (-0.80%); hold slack 0.11 ns.
 
 The cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.7% over the
-corners, with about 1% more at the crossings (below). The nodes are sized to put the typical about
+corners, and -18.2% to +18.0% at the crossings (below). The nodes are sized to put the typical about
 2.2% low, which balances the two crossings; the slow corner and the crossing of ff transistors
 with slow passives then leave about 2 points for mismatch, where 3 sigma of the cut-off is about
 2.5 to 2.7 points (the five samples' standard deviation is 0.83 to 0.91% at each corner in
 this run). The five fixed-seed samples of each
-corner stay inside 20%, by 0.87 points at the worst. This stands in the pending list as
+corner stay inside 20%, by 0.87 points at the worst, and at the crossings by 0.65 points. This stands in the pending list as
 fc_corner_margin.
 
 Every run of this sign-off gave a figure: every mismatch sample and every test-mode point
@@ -230,8 +231,13 @@ a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples a
 1.8 percentage points (-3.65 to -1.82%), at slow -19.13 to -17.26% and at fast +16.12 to +18.06%.
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
-85 C, are recorded with every figure in "Crossings of transistor and passive corners" (CROSSINGS_RUN,
-schematic with the gyrator extracted, not part of CI). CROSSINGS_TEXT
+85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
+crossings` of d8f2090, schematic with the gyrator extracted, not part of CI). The cut-off reads
++17.94 to +18.04% with ss transistors and fast passives and -18.21 to -18.03% with ff transistors
+and slow passives, and with the five mismatch samples +16.14 to +18.70% and -19.35 to -17.47%,
+inside 20% by 0.65 percentage points at the worst (ff with slow passives, sample 1). Every run
+there gave a figure. The test-mode error there is -0.91 to +0.32%, and the amplitude 237 to
+316 mV.
 
 ![Frequency response of the three bands](response.png)
 
@@ -270,8 +276,8 @@ vcm through gcm.
 
 The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block deck, the model's
 .ac and the whole filter's .ac at the same corner in every run, and compares their cut-offs.
-In the CI run of d43dafd the model's cut-off lies -0.59 to -0.30% from
-the transistors' over every corner, supply, temperature and band, always low. The same bench at
+In the CI run of d8f2090 the model's cut-off lies -0.81 to -0.38% from the transistors' over
+every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
 at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of d43dafd, with the gate share)
 gave -0.60 to -0.32%; it was not run again on the all-MIM banks.
@@ -300,8 +306,8 @@ oscillator, and flags any state that could harm the filter, such as the cell on 
 are open. It checks every band code and the whole sequence with its cycle counts at 50 MHz, and
 lowers test and rst_n at every stage with the clock running and stopped. The reset test powers up
 six copies with the clock low, high or unknown and fails on any unknown output from the reset on.
-Both run on the RTL and on the synthesised gate netlist, and in the CI run of d43dafd they counted
-no failure.
+Both run on the RTL and on the synthesised gate netlist, and in the CI run of d8f2090 they
+counted no failure.
 
 The stock flow (flow/README.md) times the block at 50 MHz with a 5% derate at the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners. In the same run it routed with no violation, with
@@ -315,17 +321,15 @@ a worst setup slack of 14.7 ns and a worst hold slack of 0.11 ns, after the flow
 | sequencer_order | the negative-resistance cell enabled four cycles before the isolation switches close | row logic_bench |
 | gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
 
-All four were caught in the CI run of RUNNAME.
+All four were caught in the CI run of d8f2090.
 
 ## Open items
 
 These stand in `signoff/pending` with their reasons and attempts:
 
-- The test-mode rows and osc_start have no figure at fast, -40 C, 3.0 V (above).
-- The mismatch rows fc_mismatch and hd3_mismatch have no figure for fast samples 2 and 3 (above),
-  and the crossings lose one mismatch sample at ff with slow passives and 85 C.
-- The benches drive clk, rst_n, test and bw from ideal sources. A 1 kOhm source on each made
-  the test-mode run stop at more points, so the ideal sources stay.
-- The model's HD3 reads about 12 dB above the transistors' (failure note "Model's HD3 reads
-  about 12 dB above the transistors'").
-- The whole of CI took 2371 s on a clean clone on 8 cores, more than the 30 minutes aimed at.
+- fc_corner_margin: the corners and crossings leave about 2 points of the 20% for mismatch, where
+  3 sigma is about 2.7 points; the five fixed-seed samples of every corner stay inside 20%, by
+  0.87 points at the worst, and by 0.65 points at the crossings (above).
+
+Not in the pending list, because no row judges it: the model's HD3 reads about 12 dB above the
+transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'").
