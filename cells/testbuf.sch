@@ -8,8 +8,8 @@ T {Test-mode output buffer with a squarer on vt, a level shift and a pad driver 
 T {The ip and in paths are identical down to the level shifter, so the resonator sees equal loads.} 0 -160 0 0 0.2 0.2 {}
 T {The input inverters have the units' finger sizes, so their trip point is the node's common mode, and a diode} 0 -135 0 0 0.2 0.2 {}
 T {load of the same size holds their gain at 1. At gain 100 their Miller capacitance would move f_osc with amplitude.} 0 -110 0 0 0.2 0.2 {}
-T {With en low the first stages are cut off and parked low, the shifter draws no current, and out is held low.}
-T {Stages 4 and 5 run on vt, the filter's rail: sized weak (1/2 and 2/1 um, once 3/0.45 and 6/0.45), so a flip no longer pulls vt down by 3 mV.} 0 -60 0 0 0.2 0.2 {} 0 -85 0 0 0.2 0.2 {}
+T {With en low the first stages are cut off and parked low, the shifter draws no current, and out is held low.} 0 -85 0 0 0.2 0.2 {}
+T {Stages 4 and 5 run on vt, the filter's rail: sized weak (1/2 and 2/1 um, once 3/0.45 and 6/0.45), so a flip no longer pulls vt down by 3 mV.} 0 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -250 0 0 0 {name=p1 lab=ip}
 C {ipin.sym} -250 40 0 0 {name=p2 lab=in}
 C {ipin.sym} -250 80 0 0 {name=p3 lab=en}
