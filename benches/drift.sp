@@ -3,7 +3,7 @@
 .include netlist/aaf_top.spice
 .include benches/fixture.spice
 
-xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout aaf_top
+xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6 code5 code4 code3 code2 code1 code0 osc aaf_top
 
 
 .control

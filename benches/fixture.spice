@@ -3,6 +3,7 @@
 
 .param sig_amp=0 sig_freq=2meg cload=1p cm_offset=0 cm_step=0 cm_delay=1u bw1_level=0 bw0_level=0
 + test_level=0 test_delay=20n rst_level=0 rst_delay=10n clk_level=0 clk_delay=50n clk_cycles=1
++ code=64 trim_run_level=0
 
 * supplies, flat unless the start-up bench ramps them
 vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -43,3 +44,24 @@ xbufbw0 bw0 bw0_in vddd 0 sg13g2_buf_1
 xbuftest test test_in vddd 0 sg13g2_buf_1
 xbufrst rst_n rst_in vddd 0 sg13g2_buf_1
 xbufclk clk clk_in vddd 0 sg13g2_buf_1
+
+* Outputs of the trim logic, which acts in no transistor-level run: trim_run idle and the code
+* (default the reset code, mid-scale), each from a kit buffer as the logic's own cells drive them.
+* The down-shifted oscillation is loaded by one kit gate input, as the trim logic's synchroniser.
+vtrimrun trim_run_in 0 dc {trim_run_level}
+xbuftrimrun trim_run trim_run_in vddd 0 sg13g2_buf_1
+vcode6 code6_in 0 dc {vddd*(floor(code/64)-2*floor(code/128))}
+vcode5 code5_in 0 dc {vddd*(floor(code/32)-2*floor(code/64))}
+vcode4 code4_in 0 dc {vddd*(floor(code/16)-2*floor(code/32))}
+vcode3 code3_in 0 dc {vddd*(floor(code/8)-2*floor(code/16))}
+vcode2 code2_in 0 dc {vddd*(floor(code/4)-2*floor(code/8))}
+vcode1 code1_in 0 dc {vddd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0_in 0 dc {vddd*(code-2*floor(code/2))}
+xbufcode6 code6 code6_in vddd 0 sg13g2_buf_1
+xbufcode5 code5 code5_in vddd 0 sg13g2_buf_1
+xbufcode4 code4 code4_in vddd 0 sg13g2_buf_1
+xbufcode3 code3 code3_in vddd 0 sg13g2_buf_1
+xbufcode2 code2 code2_in vddd 0 sg13g2_buf_1
+xbufcode1 code1 code1_in vddd 0 sg13g2_buf_1
+xbufcode0 code0 code0_in vddd 0 sg13g2_buf_1
+xoscload osc_q osc vddd 0 sg13g2_buf_1

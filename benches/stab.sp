@@ -8,7 +8,7 @@
 * up to well past the unity-gain frequency, so -v(amp)/v(gate) is the loop gain.
 xtune vdd 0 vt vcm nb pb amp aaf_tune
 vinject gate amp dc 0 ac 1
-xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aaf_body
+xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6 code5 code4 code3 code2 code1 code0 osc vt nb gate aaf_body
 
 .control
 set num_threads=1

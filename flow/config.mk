@@ -6,7 +6,7 @@ AAF_ROOT := $(patsubst %/,%,$(dir $(AAF_FLOW_DIR)))
 export DESIGN_NAME = aaf_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(AAF_ROOT)/rtl/aaf_ctrl.sv
+export VERILOG_FILES = $(sort $(wildcard $(AAF_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(AAF_FLOW_DIR)/aaf_ctrl.sdc
 

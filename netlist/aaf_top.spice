@@ -2,13 +2,16 @@
 
 .include aaf_core.spice
 .include aaf_tune.spice
-.include ../build/ctrl/aaf_ctrl.spice
+.include ../build/ctrl/aaf_seq.spice
 
-* everything the loop drives: pass device, ladder, logic, level shifters, test mode
-.subckt aaf_body vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate
+* Everything the loop drives: pass device, ladder, sequencer, level shifters, test mode. The trim
+* logic acts in no transistor-level run, because a trim lasts about a millisecond, so its outputs
+* (trim_run and the selected band's code) and the down-shifted oscillation (osc) are pins here.
+.subckt aaf_body vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout
++ trim_run code6 code5 code4 code3 code2 code1 code0 osc vt nb gate
 xpass vdd gate vt vss pass
 
-xctrl clk rst_n bw1 bw0 test sel_a sel_b iso neg_en kick osc_en vddd vss aaf_ctrl
+xctrl clk rst_n bw1 bw0 test trim_run sel_a sel_b iso neg_en kick osc_en vddd vss aaf_seq
 
 xls_a sel_a sa sab vddd vdd vss lvlshift
 xls_b sel_b sb sbb vddd vdd vss lvlshift
@@ -24,6 +27,8 @@ xbuf n4p n4n osc_h vt vdd tout vss testbuf
 .ends aaf_body
 
 .subckt aaf_top vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout
++ trim_run code6 code5 code4 code3 code2 code1 code0 osc
 xtune vdd vss vt vcm nb pb gate aaf_tune
-xbody vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout vt nb gate aaf_body
+xbody vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout
++ trim_run code6 code5 code4 code3 code2 code1 code0 osc vt nb gate aaf_body
 .ends aaf_top
