@@ -3,7 +3,7 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out build/ctrl
-set sources [glob rtl/*.sv]
+set sources [lsort [glob rtl/*.sv]]
 
 # read_slang flattens the hierarchy, so the sequencer, which is the logic that acts in the
 # transistor-level runs, is synthesised once more on its own for its SPICE netlist.

@@ -1,13 +1,15 @@
 `timescale 1ns/1ps
-// Behavioural model of what aaf_ctrl drives: banks, isolation, negative resistance, kick, tout
+// Behavioural model of what aaf_ctrl drives: banks, trim code, isolation, negative resistance,
+// kick, tout
 module aaf_analog (
-    input  logic sel_a,
-    input  logic sel_b,
-    input  logic iso,
-    input  logic neg_en,
-    input  logic kick,
-    input  logic osc_en,
-    output logic tout
+    input  logic       sel_a,
+    input  logic       sel_b,
+    input  logic [6:0] code,
+    input  logic       iso,
+    input  logic       neg_en,
+    input  logic       kick,
+    input  logic       osc_en,
+    output logic       tout
 );
   import aaf_check::*;
 
@@ -23,13 +25,29 @@ module aaf_analog (
   localparam int CellOpen = 3;
   localparam int KickIdle = 4;
   localparam int BufferIdle = 5;
+  localparam int CodeUnknown = 6;
+
+  // trim bank unit and reset code, the unit in 7.5 MHz nodes
+  localparam real TrimUnit = 0.46 / 127;
+  localparam int MidScale = 64;
+
+  // untrimmed cut-off error of each band, and an oscillator that never starts
+  real error[3];
+  bit dead;
 
   logic shorted;
   logic cell_on;
+  logic kicked;
   logic ringing;
   logic phase;
   bit started;
-  bit [5:0] active;
+  bit [6:0] active;
+
+  task automatic detune(real error_75, real error_80, real error_85);
+    error[0] = error_75;
+    error[1] = error_80;
+    error[2] = error_85;
+  endtask
 
   // cut-off of the banks, 8.5 MHz with neither and none for bank b alone
   function automatic real cutoff_mhz(logic a, logic b);
@@ -41,9 +59,22 @@ module aaf_analog (
     endcase
   endfunction
 
+  function automatic int band_index(real fc);
+    return fc < 7.75 ? 0 : fc < 8.25 ? 1 : 2;
+  endfunction
+
+  // Oscillator frequency in a band at a code. Every node scales with the code by the same
+  // factor, its capacitance in 7.5 MHz nodes being 7.5 / fc plus the trim units above mid-scale.
+  function automatic real osc_mhz(real fc, int trim);
+    real node = 7.5 / fc;
+    return fc * (1.0 + error[band_index(fc)]) / TestRatio * node /
+           (node + (trim - MidScale) * TrimUnit);
+  endfunction
+
   function automatic real half_period_ns();
     real fc = cutoff_mhz(sel_a, sel_b);
-    return fc > 0.0 ? 500.0 * TestRatio / fc : 1.0;
+    int trim = unknown(code) ? MidScale : code;
+    return fc > 0.0 ? 500.0 / osc_mhz(fc, trim) : 1.0;
   endfunction
 
   // one report when a harmful state begins
@@ -56,8 +87,9 @@ module aaf_analog (
   function automatic void settle();
     shorted = iso === 1'b1;
     cell_on = neg_en === 1'b1;
-    if (!(shorted && cell_on) || cutoff_mhz(sel_a, sel_b) == 0.0) ringing = 1'b0;
-    else if (kick === 1'b1) ringing = 1'b1;
+    if (!(shorted && cell_on) || cutoff_mhz(sel_a, sel_b) == 0.0) kicked = 1'b0;
+    else if (kick === 1'b1) kicked = 1'b1;
+    ringing = kicked && !dead;
 
     judge(BandUnknown, unknown({sel_a, sel_b}),
           $sformatf("band select unknown (sel_a %b, sel_b %b)", sel_a, sel_b));
@@ -71,18 +103,19 @@ module aaf_analog (
     judge(KickIdle, kick !== 1'b0 && !(shorted && cell_on),
           $sformatf("kick with the cell off or the switches open (iso %b, neg_en %b, kick %b)",
                     iso, neg_en, kick));
-    judge(BufferIdle, osc_en !== 1'b0 && !ringing,
-          $sformatf("oscillator buffer on outside a running test (osc_en %b, ringing %b)",
-                    osc_en, ringing));
+    judge(BufferIdle, osc_en !== 1'b0 && !kicked,
+          $sformatf("oscillator buffer on before the kick (osc_en %b, kicked %b)", osc_en, kicked));
+    judge(CodeUnknown, unknown(code), $sformatf("trim code unknown (%b)", code));
   endfunction
 
   initial begin
+    kicked  = 1'b0;
     ringing = 1'b0;
     #(Settle);
     started = 1'b1;
     forever begin
       settle();
-      @(sel_a, sel_b, iso, neg_en, kick, osc_en);
+      @(sel_a, sel_b, code, iso, neg_en, kick, osc_en);
       #(Settle);
     end
   end

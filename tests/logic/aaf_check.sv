@@ -11,7 +11,7 @@ package aaf_check;
 
   // $isunknown on a concatenation can read 1 in Icarus 13 with every bit known, so we reduce
   // the value instead
-  function automatic bit unknown(logic [7:0] value);
+  function automatic bit unknown(logic [15:0] value);
     return ^value === 1'bx;
   endfunction
 

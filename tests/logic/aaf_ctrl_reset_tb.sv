@@ -27,8 +27,9 @@ module aaf_ctrl_reset_tb;
 
 endmodule
 
-// One copy of aaf_ctrl from its own power-up. Lanes 0 to 2 are reset by rst_n and 3 to 5 by
-// test, with the clock held low, held high or unknown until the reset is in.
+// One copy of aaf_ctrl from its own power-up, reset by rst_n with test low in lanes 0 to 2 and
+// high in 3 to 5, and the clock held low, held high or unknown until the reset is in. test low no
+// longer clears the logic, because a trim runs with test low.
 module aaf_reset_lane #(
     parameter int Lane = 0,
     parameter int Steps = 1000
@@ -47,25 +48,29 @@ module aaf_reset_lane #(
   logic rst_n;
   logic test;
   logic [1:0] bw;
-  wire sel_a, sel_b, iso, neg_en, kick, osc_en;
+  logic cal;
+  logic osc;
+  wire sel_a, sel_b, iso, neg_en, kick, osc_en, trimmed;
+  wire [6:0] code;
 
   aaf_ctrl dut (.*);
 
   // continuous check, one report for each spell of unknown outputs
   bit armed;
   bit was_unknown;
-  wire [5:0] outputs = {sel_a, sel_b, iso, neg_en, kick, osc_en};
+  wire [13:0] outputs = {sel_a, sel_b, iso, neg_en, kick, osc_en, code, trimmed};
 
   always @(outputs, armed) begin
     if (armed && unknown(outputs) && !was_unknown)
-      fail($sformatf("lane %0d: unknown output, {sel_a, sel_b, iso, neg_en, kick, osc_en} %b",
-                     Lane, outputs));
+      fail($sformatf({"lane %0d: unknown output, {sel_a, sel_b, iso, neg_en, kick, osc_en, ",
+                      "code, trimmed} %b"}, Lane, outputs));
     was_unknown = armed && unknown(outputs);
   end
 
-  // separate seeds, so the clock and the inputs do not steer each other's draws
+  // separate seeds, so the clock, the oscillation and the inputs do not steer each other's draws
   int clock_seed = 100 + Lane;
   int input_seed = 200 + Lane;
+  int osc_seed = 300 + Lane;
 
   function automatic int clock_draw(int count);
     return $unsigned($random(clock_seed)) % count;
@@ -73,6 +78,10 @@ module aaf_reset_lane #(
 
   function automatic int input_draw(int count);
     return $unsigned($random(input_seed)) % count;
+  endfunction
+
+  function automatic int osc_draw(int count);
+    return $unsigned($random(osc_seed)) % count;
   endfunction
 
   // clock: bursts at 50 MHz and stops of any length
@@ -90,25 +99,37 @@ module aaf_reset_lane #(
     end
   end
 
+  // oscillation at 2.5 to 10 MHz while osc_en is high, as the down shifter passes it
+  initial begin
+    osc = 1'bx;
+    wait (armed);
+    osc = 1'b0;
+    forever begin
+      wait (osc_en === 1'b1);
+      while (osc_en === 1'b1) #(50 + osc_draw(150)) osc = !osc;
+      osc = 1'b0;
+    end
+  end
+
   // Inputs: unknown until the lane's reset, then changes on the clock's own 1 ns grid, so some
-  // land on clock edges. bw changes only while the sequencer is cleared.
+  // land on clock edges. bw changes only while rst_n or test is low.
   initial begin
     rst_n = 1'bx;
     test  = 1'bx;
     bw    = 2'bx;
+    cal   = 1'bx;
     #(7 * Lane);
-    if (Lane < 3) rst_n = 1'b0;
-    else test = 1'b0;
-    bw = Lane % 4;
+    rst_n = 1'b0;
+    test  = Lane >= 3;
+    bw    = Lane % 4;
+    cal   = Lane % 2;
     #(Settle) armed = 1'b1;
 
-    #20;
-    if (rst_n === 1'bx) rst_n = 1'b1;
-    if (test === 1'bx) test = 1'b1;
+    #20 rst_n = 1'b1;
 
     repeat (Steps) begin
       #(input_draw(60));
-      case (input_draw(5))
+      case (input_draw(6))
         0: rst_n = !rst_n;
         1: test = !test;
         2: begin
@@ -117,6 +138,16 @@ module aaf_reset_lane #(
           #(input_draw(400));
         end
         3: if (!(rst_n && test)) bw = input_draw(4);
+        4: begin
+          cal = !cal;
+
+          // now and then a spell long enough for a trim to reach its counts
+          if (input_draw(8) == 0) begin
+            rst_n = 1'b1;
+            test  = 1'b0;
+            #(5000 + input_draw(20000));
+          end
+        end
         default: begin
           rst_n = input_draw(2);
           test  = input_draw(2);

@@ -23,7 +23,7 @@ for tool in iverilog vvp; do
     die "$(command -v "$tool") is not Icarus Verilog 13 or later"
 done
 
-rtl=("$root/rtl/aaf_seq.sv" "$root/rtl/aaf_ctrl.sv")
+rtl=("$root/rtl/aaf_seq.sv" "$root/rtl/aaf_trim.sv" "$root/rtl/aaf_ctrl.sv")
 gate=("$root/build/ctrl/aaf_ctrl.v" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
 bench=("$here/aaf_check.sv" "$here/aaf_analog.sv" "$here/aaf_ctrl_tb.sv")
 reset=("$here/aaf_check.sv" "$here/aaf_ctrl_reset_tb.sv")
