@@ -18,20 +18,30 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
 # Each output drives one level shifter, whose input sees about 6 um2 of thick-oxide
-# gate (some 30 fF). We add 20 fF for the wire to the analog top.
+# gate (some 30 fF). We add 20 fF for the wire to the analog top. trimmed leaves the
+# filter as a pin and gets the same load.
 set_load 0.05 [all_outputs]
 
 # Clear inputs
-# rst_n and test clear every flop at once. On the release only sync[0] has a 1 at D,
-# and it is the first stage of the synchroniser, so the release needs no recovery
-# timing. We keep a bound of one period so that the path is not left untimed.
+# rst_n clears every flop at once, and test clears the sequencer while no trim runs. On the
+# release only the first flop of a synchroniser can have at D a value other than the one that the
+# clear gave it, so the release needs no recovery timing. We keep a bound of one period so that
+# the path is not left untimed.
 set clear_ports [get_ports {rst_n test}]
 set_input_delay 0.0 -clock clk $clear_ports
 set_max_delay $period -ignore_clock_latency -from $clear_ports
 set_false_path -hold -from $clear_ports
 
-# bw is a static band setting that changes only while the filter is idle, so its
-# decode into sel_a and sel_b has no hold check and only has to settle within a period.
+# cal and the down-shifted oscillation osc are asynchronous and each enters through two flops, so
+# their paths are only bounded.
+set async_ports [get_ports {cal osc}]
+set_input_delay 0.0 -clock clk $async_ports
+set_max_delay $period -ignore_clock_latency -from $async_ports
+set_false_path -hold -from $async_ports
+
+# bw is a static band setting that changes only while the filter is idle, so its decode into
+# sel_a and sel_b and its selection of the code have no hold check and only have to settle within
+# a period.
 set band_ports [get_ports {bw[*]}]
 set_input_delay 0.0 -clock clk $band_ports
 set_max_delay $period -ignore_clock_latency -from $band_ports

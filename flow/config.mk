@@ -30,7 +30,7 @@ export FASTROUTE_TCL = $(AAF_FLOW_DIR)/fastroute.tcl
 
 # clock tree
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(AAF_FLOW_DIR)/post_cts.tcl
 
