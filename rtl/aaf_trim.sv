@@ -25,9 +25,9 @@ module aaf_trim (
   localparam real ClockHz = 20.0e6;
   localparam real TestRatio = 1.9374;
 
-  // Half the count step of one code at mid-scale, which is the same 4.79 counts in every band
-  // because each band's node scales with its target count. Adding it to the target rounds the
-  // search to the nearest code instead of truncating it.
+  // Half the count step of one code at mid-scale. The step is 4.79 counts in every band, because
+  // a band's target count and its node both scale with 1/f of the band while the trim unit is the
+  // same. Adding it to the target rounds the search to the nearest code instead of truncating it.
   localparam real HalfStep = 2.4;
 
   localparam real CycleHz = Periods * ClockHz * TestRatio;
@@ -236,9 +236,10 @@ module aaf_trim (
       end
     end
 
-  // The band under trim replaces bw while trim_run is high. With the band select steady, each code
-  // bit follows its own flop, so a search step moves only the bits that it changes. The selected
-  // code moves as a whole only with the band, where the band banks switch too.
+  // The band under trim replaces bw while trim_run is high. While the select is steady, each code
+  // bit follows its own flop, so a search step moves only the bits that it changes. The select
+  // moves only with bw, which changes only while the filter is idle, or as a trim starts or ends.
+  // It needs no clock, so a bw change selects its band's code at once.
   always_comb begin
     band = trim_run ? trim_band : bw;
     case (band)

@@ -130,7 +130,7 @@ module aaf_analog (
     if (started && iso !== 1'b1)
       fail($sformatf("model: cell enabled with the isolation switches open (iso %b)", iso));
 
-  // L3 with C4 at fc / 1.9374 once kicked
+  // L3 with C4 at the frequency of the band and code once kicked
   always begin
     phase = 1'b0;
     wait (ringing);
