@@ -255,6 +255,7 @@ module aaf_ctrl_tb;
   realtime free_period = TrimPeriod;
   logic [2:0][6:0] held;
   int osc_en_falls;
+  realtime trimmed_rose;
 
   always begin
     wait (clock_free);
@@ -263,6 +264,7 @@ module aaf_ctrl_tb;
   end
 
   always @(negedge osc_en) osc_en_falls++;
+  always @(posedge trimmed) trimmed_rose = $realtime;
 
   task automatic start_clock(real clock_error);
     free_period = TrimPeriod / (1.0 + clock_error);
@@ -360,17 +362,20 @@ module aaf_ctrl_tb;
   endtask
 
   // One cal at a clock error. A trim that passes must reach the rounded code of every band in the
-  // time of its trials, and one that fails must end within the time given at mid-scale.
+  // time of its trials, and one that fails must end at mid-scale within the times given, which
+  // place the failure in its band and step.
   task automatic trim_case(string where, real error_75, real error_80, real error_85,
-                           real clock_error, bit passes, realtime fails_within = 0,
-                           bit disturb = 1'b0);
+                           real clock_error, bit passes, realtime fails_from = 0,
+                           realtime fails_by = 0, bit disturb = 1'b0);
     real clock_mhz;
+    realtime began;
     realtime took;
     real fc;
     clock_mhz = TrimClockMhz * (1.0 + clock_error);
     analog.detune(error_75, error_80, error_85);
     quiet = 1'b0;
     start_clock(clock_error);
+    began = $realtime;
     run_trim(where, disturb, took);
     quiet = 1'b1;
     stop_clock();
@@ -379,8 +384,9 @@ module aaf_ctrl_tb;
 
     if (!passes) begin
       expect_codes({where, ", failed"}, {3{MidScale}});
-      if (took > fails_within)
-        fail($sformatf("%s: failed after %0t, expected within %0t", where, took, fails_within));
+      if (took < fails_from || took > fails_by)
+        fail($sformatf("%s: failed after %0t, expected from %0t to %0t", where, took, fails_from,
+                       fails_by));
       return;
     end
 
@@ -398,6 +404,9 @@ module aaf_ctrl_tb;
                        100.0 * residual(fc, code, clock_mhz)));
     end
     expect_codes({where, ", held"}, held);
+    if (trimmed_rose != began + took)
+      fail($sformatf("%s: trimmed rose at %0t, the oscillator stopped at %0t", where, trimmed_rose,
+                     began + took));
     if ($abs(took / 1us / trim_us(held) - 1.0) > TimeTolerance)
       fail($sformatf("%s: trim took %0t, expected %.1f us", where, took, trim_us(held)));
   endtask
@@ -525,7 +534,7 @@ module aaf_ctrl_tb;
     bw = 2'd1;
     trim_case("errors 22, 10, -22%", 0.22, 0.10, -0.22, 0.0, 1'b1);
     bw = 2'd2;
-    trim_case("errors 0, 22, 10%", 0.0, 0.22, 0.10, 0.0, 1'b1, 0, 1'b1);
+    trim_case("errors 0, 22, 10%", 0.0, 0.22, 0.10, 0.0, 1'b1, 0, 0, 1'b1);
     bw = 2'd3;
     trim_case("errors -10, 0, 22%", -0.10, 0.0, 0.22, 0.0, 1'b1);
     bw = 2'd0;
@@ -537,15 +546,25 @@ module aaf_ctrl_tb;
     // fast with the filter 15% slow it passes the window's end, and either fails.
     trim_case("clk 20% fast", 0.0, 0.0, 0.0, 0.2, 1'b1);
     trim_case("clk 20% slow, filter 10% slow", -0.10, -0.10, -0.10, -0.2, 1'b1);
-    trim_case("clk 20% slow, filter 10% fast", 0.10, 0.10, 0.10, -0.2, 1'b0, 120us);
-    trim_case("clk 20% fast, filter 15% slow", -0.15, -0.15, -0.15, 0.2, 1'b0, 120us);
 
-    // counts outside their windows in later bands
-    trim_case("8.0 MHz band 30% slow", 0.0, -0.30, 0.0, 0.0, 1'b0, 700us);
-    trim_case("8.5 MHz band 30% fast", 0.0, 0.0, 0.30, 0.0, 1'b0, 1.2ms);
+    // A failure's time is worked out from the model's frequencies: the bands before it at their
+    // trial codes, then 288 periods for a count below its window, or 32 periods and the count's
+    // limit for a timeout. The times given allow 1% less and 1% plus 2 us more, short of the
+    // next step.
+    trim_case("clk 20% slow, filter 10% fast", 0.10, 0.10, 0.10, -0.2, 1'b0, 67us, 70us);
+    trim_case("clk 20% fast, filter 15% slow", -0.15, -0.15, -0.15, 0.2, 1'b0, 82us, 86us);
 
+    // each band's window, its first count 2.5% beyond either end
+    trim_case("7.5 MHz band 28% fast", 0.28, 0.0, 0.0, 0.0, 1'b0, 57us, 61us);
+    trim_case("7.5 MHz band 27% slow", -0.27, 0.0, 0.0, 0.0, 1'b0, 98us, 103us);
+    trim_case("8.0 MHz band 28% fast", 0.0, 0.28, 0.0, 0.0, 1'b0, 586us, 600us);
+    trim_case("8.0 MHz band 27% slow", 0.0, -0.27, 0.0, 0.0, 1'b0, 624us, 640us);
+    trim_case("8.5 MHz band 28% fast", 0.0, 0.0, 0.28, 0.0, 1'b0, 1083us, 1107us);
+    trim_case("8.5 MHz band 27% slow", 0.0, 0.0, -0.27, 0.0, 1'b0, 1119us, 1144us);
+
+    // no oscillator edge, so the settling's timeout of 441 cycles after the start ends it
     analog.dead = 1'b1;
-    trim_case("oscillator never starts", 0.0, 0.0, 0.0, 0.0, 1'b0, 30us);
+    trim_case("oscillator never starts", 0.0, 0.0, 0.0, 0.0, 1'b0, 22us, 24us);
     analog.dead = 1'b0;
 
     // a passing trim before each of the cases that follow it
