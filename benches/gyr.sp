@@ -23,9 +23,10 @@ xl3 ap an bp bn xp xn vt 0 gyrator
 * n2 shorted by the isolation switch, as in test mode
 xiso ap an vdd 0 isosw
 
-* Banks a and b off leave the 8.5 MHz band. The sizes follow xc3 and xc4 in aaf_core.
-xc3 xp xn 0 0 0 capbank wbase=48.27u lbase=48.37u wa=24.59u wb=26.19u
-xc4 bp bn 0 0 0 capbank wbase=48.17u lbase=48.27u wa=24.59u wb=26.19u
+* Banks a and b off leave the 8.5 MHz band, and the trim banks are at the reset code (t6 on).
+* The sizes follow xc3 and xc4 in aaf_core.
+xc3 xp xn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=41.10u lbase=41.20u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc4 bp bn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=40.98u lbase=41.08u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
 
 * differential probe current into the b port
 iacp 0 bp dc 0 ac 0.5

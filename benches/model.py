@@ -22,6 +22,9 @@ PROBE_HZ = 8e6
 # Bank select levels of each band: sa, sb
 SELECTS = {"8p5": (0, 0), "8p0": (1, 0), "7p5": (1, 1)}
 
+# Trim pins t6 to t0 at the reset code, 64
+TRIM_RESET = "vdd 0 0 0 0 0 0"
+
 # n4's test-mode cells sit in aaf_top, outside the ladder
 TOP_LOADS = {"n4": ["test_cells"]}
 
@@ -95,7 +98,7 @@ def capbank_lines(sizes):
                 f"vcb_{name} cb_{name}p cm dc 0 ac 0.5",
                 f"ecb_{name} cb_{name}n cm cb_{name}p cm -1",
                 f"xcb_{name} cb_{name}p cb_{name}n {'vdd' if select_a else '0'} "
-                f"{'vdd' if select_b else '0'} 0 capbank {sizes[node]}",
+                f"{'vdd' if select_b else '0'} {TRIM_RESET} 0 capbank {sizes[node]}",
             ]
     return "\n".join(lines) + "\n"
 

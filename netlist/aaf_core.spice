@@ -6,7 +6,7 @@
 * each node used to be sg13_hv PMOS gate capacitance, which lost the operating point at fast
 * mismatch samples (failure note on the gate-share removal).
 
-.subckt aaf_core inp inn outp outn n4p n4n sa sb iso vt vdd vss
+.subckt aaf_core inp inn outp outn n4p n4n sa sb t6 t5 t4 t3 t2 t1 t0 iso vt vdd vss
 
 * input, 2G for 0 dB passband gain
 xin1 inn inp x1p x1n vt vss ota
@@ -43,17 +43,22 @@ xiso5 x5p x5n iso vss isosw
 * that and banks a and b to 8.5/7.5. Every side is 0.35% over the node values above, which puts
 * the typical cut-off about 2.2% low, midway between the two crossings of transistor and passive
 * corners (record "Crossings of transistor and passive corners").
-* x1 (L1): 3.88 pF less the five units on it and 24 fF of wire
-xc1 x1p x1n sa sb vss capbank wbase=22.68u lbase=22.78u wa=12.64u wb=13.55u
-* n2 (C2): 10.59 pF less its two units, L3's port, the isolation switch and 6 fF of wire
-xc2 n2p n2n sa sb vss capbank wbase=40.94u lbase=41.04u wa=20.97u wb=22.38u
-* x3 (L3): 14.47 pF less the gyrator's own internal-node capacitance
-xc3 x3p x3n sa sb vss capbank wbase=48.27u lbase=48.37u wa=24.59u wb=26.19u
-* n4 (C4): 14.47 pF less the ports of L3 and L5 and the test-mode cells
-xc4 n4p n4n sa sb vss capbank wbase=48.17u lbase=48.27u wa=24.59u wb=26.19u
-* x5 (L5): 10.59 pF less the gyrator's internal node and the isolation switch
-xc5 x5p x5n sa sb vss capbank wbase=40.94u lbase=41.04u wa=20.97u wb=22.38u
-* n6 (C6): 3.88 pF less the 1 pF load, the RL unit, L5's port and 6 fF of wire
-xc6 outp outn sa sb vss capbank wbase=20.17u lbase=20.17u wa=12.64u wb=13.55u
+* Trim bank: wt is the side of one unit, 0.46/127 of the node's 7.5 MHz value a side (4.105e-3
+* of its 8.5 MHz value), so that every node spans 0.776 to 1.22 of its reset-code value at 7.5 MHz
+* and all six scale alike with the code. wsw is 0.022 um of switch per fF of unit, the band
+* switches' R times C. The base is smaller by the bank at the reset code as simulated at tt, 27 C
+* (bit 6 on, the lower bits off through their switches' junctions: 1.4 to 1.6% over 64 units).
+* x1 (L1): 3.88 pF less the five units on it and 24 fF of wire; unit 15.93 fF
+xc1 x1p x1n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=18.51u lbase=18.61u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
+* n2 (C2): 10.59 pF less its two units, L3's port, the isolation switch and 6 fF of wire; unit 43.47 fF
+xc2 n2p n2n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.74u lbase=34.84u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
+* x3 (L3): 14.47 pF less the gyrator's own internal-node capacitance; unit 59.40 fF
+xc3 x3p x3n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=41.10u lbase=41.20u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+* n4 (C4): 14.47 pF less the ports of L3 and L5 and the test-mode cells; unit 59.40 fF
+xc4 n4p n4n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=40.98u lbase=41.08u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+* x5 (L5): 10.59 pF less the gyrator's internal node and the isolation switch; unit 43.47 fF
+xc5 x5p x5n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.74u lbase=34.84u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
+* n6 (C6): 3.88 pF less the 1 pF load, the RL unit, L5's port and 6 fF of wire; unit 15.93 fF
+xc6 outp outn sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=15.32u lbase=15.32u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
 
 .ends aaf_core
