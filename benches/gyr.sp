@@ -25,8 +25,8 @@ xiso ap an vdd 0 isosw
 
 * Banks a and b off leave the 8.5 MHz band, and the trim banks are at the reset code (t6 on).
 * The sizes follow xc3 and xc4 in aaf_core.
-xc3 xp xn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=41.10u lbase=41.20u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
-xc4 bp bn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=40.98u lbase=41.08u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc3 xp xn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=41.06u lbase=41.16u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc4 bp bn 0 0 vdd 0 0 0 0 0 0 0 capbank wbase=40.94u lbase=41.04u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
 
 * differential probe current into the b port
 iacp 0 bp dc 0 ac 0.5

@@ -47,18 +47,20 @@ xiso5 x5p x5n iso vss isosw
 * of its 8.5 MHz value), so that every node spans 0.776 to 1.22 of its reset-code value at 7.5 MHz
 * and all six scale alike with the code. wsw is 0.022 um of switch per fF of unit, the band
 * switches' R times C. The base is smaller by the bank at the reset code as simulated at tt, 27 C
-* (bit 6 on, the lower bits off through their switches' junctions: 1.4 to 1.6% over 64 units).
+* (bit 6 on, the lower bits off through their switches' junctions: 1.4 to 1.6% over 64 units),
+* and by a further 0.12% of the node: with the bank alone taken off, the typical cut-off read
+* 0.10 to 0.14 points lower than without the trim bank (ac bench, tt, 27 C, 3.3 V).
 * x1 (L1): 3.88 pF less the five units on it and 24 fF of wire; unit 15.93 fF
-xc1 x1p x1n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=18.51u lbase=18.61u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
+xc1 x1p x1n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=18.49u lbase=18.59u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
 * n2 (C2): 10.59 pF less its two units, L3's port, the isolation switch and 6 fF of wire; unit 43.47 fF
-xc2 n2p n2n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.74u lbase=34.84u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
+xc2 n2p n2n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.71u lbase=34.81u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
 * x3 (L3): 14.47 pF less the gyrator's own internal-node capacitance; unit 59.40 fF
-xc3 x3p x3n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=41.10u lbase=41.20u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc3 x3p x3n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=41.06u lbase=41.16u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
 * n4 (C4): 14.47 pF less the ports of L3 and L5 and the test-mode cells; unit 59.40 fF
-xc4 n4p n4n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=40.98u lbase=41.08u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc4 n4p n4n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=40.94u lbase=41.04u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
 * x5 (L5): 10.59 pF less the gyrator's internal node and the isolation switch; unit 43.47 fF
-xc5 x5p x5n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.74u lbase=34.84u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
+xc5 x5p x5n sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=34.71u lbase=34.81u wa=20.97u wb=22.38u wt=5.383u wsw=0.96u
 * n6 (C6): 3.88 pF less the 1 pF load, the RL unit, L5's port and 6 fF of wire; unit 15.93 fF
-xc6 outp outn sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=15.32u lbase=15.32u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
+xc6 outp outn sa sb t6 t5 t4 t3 t2 t1 t0 vss capbank wbase=15.29u lbase=15.29u wa=12.64u wb=13.55u wt=3.259u wsw=0.35u
 
 .ends aaf_core

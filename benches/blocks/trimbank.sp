@@ -28,7 +28,7 @@ vt0 t0 0 0
 vcm cm 0 0.9
 vp p cm dc 0 ac 0.5
 en n cm p cm -1
-xc3 p n sa sb t6 t5 t4 t3 t2 t1 t0 0 capbank wbase=41.10u lbase=41.20u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
+xc3 p n sa sb t6 t5 t4 t3 t2 t1 t0 0 capbank wbase=41.06u lbase=41.16u wa=24.59u wb=26.19u wt=6.293u wsw=1.31u
 
 .control
 set num_threads=1
@@ -71,11 +71,10 @@ while band < 2
   let band = band + 1
 end
 
-* Each step is given in % of the whole node. The rest of the node is the gyrator's internal
-* node, 0.445 pF a side: 14.52 pF at the reset code in the 8.5 MHz band, as in aaf_core, less
-* this bank at tt. It is held at that value at every corner, because it is no MIM.
+* Each step is given in % of the whole node. The rest of the node is the gyrator's x port,
+* 523 fF a side in the model bench at tt, held at that value at every corner because it is no MIM.
 setplot const
-let rest = 0.445e-12
+let rest = 0.523e-12
 let step8p5 = c8p5[1,127] - c8p5[0,126]
 let step7p5 = c7p5[1,127] - c7p5[0,126]
 let pct8p5 = 100*step8p5/(c8p5[0,126] + rest)
