@@ -7,6 +7,8 @@
 * Everything the loop drives: pass device, ladder, sequencer, level shifters, test mode. The trim
 * logic acts in no transistor-level run, because a trim lasts about a millisecond, so its outputs
 * (trim_run and the selected band's code) and the down-shifted oscillation (osc) are pins here.
+* In aaf_ctrl the sequencer's bw inputs come from the trim's band select, which equals bw
+* whenever no trim runs, so here they are the bw pins themselves.
 .subckt aaf_body vdd vss vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout
 + trim_run code6 code5 code4 code3 code2 code1 code0 osc vt nb gate
 xpass vdd gate vt vss pass
