@@ -279,16 +279,14 @@ The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block d
 In the CI run of d8f2090 the model's cut-off lies -0.81 to -0.38% from the transistors' over
 every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
-at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of d43dafd, with the gate share)
-gave -0.60 to -0.32%; it was not run again on the all-MIM banks.
+at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of cc5b8ae) gave -0.58 to -0.24%.
 
 With mismatch the block deck and the whole filter each draw their own offsets, the tuning loop's
-replica among them, so the model then stands for another die. Five fixed-seed samples at tt,
-3.3 V, 27 C gave -2.28 to +1.47% (`signoff sim signoff/aaf.toml model --corner tt --samples 5`
-after the fix in the failure note on a negative output conductance, on the circuit of d43dafd),
-and samples 1, 4 and 5 at fast, 3.6 V, 85 C gave -2.08 to +1.48%; samples 2 and 3 there lost the
-whole filter's operating point with the gate share. These were not run again on the all-MIM
-banks. The locked model rows are judged without mismatch.
+replica among them, so the model then stands for another die. On the circuit of cc5b8ae (all-MIM
+banks, trim bank at the reset code), five fixed-seed samples at tt, 3.3 V, 27 C gave -2.78 to
++0.90% (`signoff sim signoff/aaf.toml model --corner tt --samples 5`), and five at fast, 3.6 V,
+85 C gave -2.32 to +0.76%, every sample with a figure. The locked model rows are judged without
+mismatch.
 
 Records that are too long for CI come from the model through `make model-records` and are kept in
 "Records from the model": HD3 against amplitude in each band and the response with its group
