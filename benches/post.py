@@ -135,8 +135,20 @@ def tm():
     figure("osc_amp_mv", min(amplitudes) * 1e3)
 
 
+TRIM_CURVE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+
+
+def trimcurve():
+    for code in TRIM_CURVE_CODES:
+        try:
+            figure(f"fc_code_{code}_mhz", cutoff(*response(f"trimcurve_{code}.txt")) / 1e6)
+        except (MeasurementError, OSError) as error:
+            failed(f"fc_code_{code}_mhz", 0, error)
+
+
 if __name__ == "__main__":
-    benches = {"ac": ac, "drift": drift, "hd3": hd3, "startup": startup, "cmstep": cmstep, "tm": tm}
+    benches = {"ac": ac, "drift": drift, "hd3": hd3, "startup": startup, "cmstep": cmstep, "tm": tm,
+               "trimcurve": trimcurve}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     benches[sys.argv[1]]()

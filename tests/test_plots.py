@@ -124,3 +124,39 @@ def test_hd3_refuses_garbled_records(tmp_path, text):
     (tmp_path / "hd3.csv").write_text(text)
     with pytest.raises(signoff_results.RunError):
         plot.read_records(tmp_path / "hd3.csv")
+
+
+# Cut-off against the trim code
+
+def trim_curve_run(root, corner, values):
+    folder = root / corner / "spec" / "trimcurve" / f"{corner}_temp_85.0_vdd_3.0"
+    folder.mkdir(parents=True)
+    lines = [f"fc_code_{code}_mhz = {value}" for code, value in values.items()]
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_trim_curve_known_answer(tmp_path):
+    module = script("plot_trim")
+    values = {code: 8.0 * (1.2 - code / 320) for code in module.CODES}
+    folder = trim_curve_run(tmp_path, "slow", values)
+    codes, errors = module.curve(folder)
+    assert codes[0] == 0 and codes[-1] == 127
+    assert errors[0] == pytest.approx(20.0)
+    assert errors[-1] == pytest.approx(100 * (1.2 - 127 / 320 - 1))
+    module.main([str(tmp_path), "test run", "--out", str(tmp_path / "trim.png")])
+    assert png_size(tmp_path / "trim.png")[0] > 0
+
+
+def test_trim_curve_missing_code_fails(tmp_path):
+    module = script("plot_trim")
+    values = {code: 8.0 for code in module.CODES if code != 64}
+    folder = trim_curve_run(tmp_path, "fast", values)
+    with pytest.raises(signoff_results.RunError, match="code 64"):
+        module.curve(folder)
+
+
+def test_trim_curve_no_runs_fails(tmp_path):
+    module = script("plot_trim")
+    with pytest.raises(signoff_results.RunError, match="no trimcurve run folders"):
+        module.main([str(tmp_path), "test run", "--out", str(tmp_path / "trim.png")])
