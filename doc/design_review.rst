@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it: h
 stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest
 run. Every fault that could be shown with a failing case is listed here with its fix and with the
 run that covers it. A second review of the plan added cases 6 to 10, a review of the first
-whole circuit cases 11 to 13, and a review of its numerical stops and CI time cases 14 to 17.
+whole circuit cases 11 to 13, a review of its numerical stops and CI time cases 14 to 17, and a
+review of the plan for the self-trim and the power-down mode cases 18 to 22.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +201,66 @@ whole circuit cases 11 to 13, and a review of its numerical stops and CI time ca
        faults 405 s, bound by the planted capbank fault's model bench on the two cores that
        signoff gives each of three faults). A run of 9416eeb, the same circuit, took 1846 s
        while other simulations shared the machine.
+   * - 18
+     - CI time of the trim. A search of six codes with a transistor test-mode run at each costs
+       about 460 CPU-seconds a band and a point, which at the grid's twelve points would add about
+       2,000 s on 8 cores to a CI already near 30 minutes.
+     - high
+     - The trim bench in CI runs the transistors' test mode once, at the reset code, takes each
+       code that the logic visits at f_osc times C(reset)/C(code) from the trim bank's own sizes,
+       lets the RTL choose the codes in Icarus, and ends with the transistors' .ac at each band's
+       final code. It runs at each corner's worst untrimmed point only. The transistors at every
+       visited code are ``make trim``.
+     - rows fc_trim and fc_trim_fast in every band; .ci/run prints its elapsed time and each
+       bench's time; the record "Self-trim record" from ``make trim``
+   * - 19
+     - No frequency reference. The target counts assume one clk frequency while clk may run up
+       to 50 MHz. Targets for 50 MHz with clk at 20 MHz read every trial as fast, drive the code
+       to full scale and leave the cut-off about 20% low at tt with trimmed high.
+     - high
+     - clk is 20 MHz from the receiver's crystal reference, within 0.1%, during a trim (pins and
+       datasheet). Every count has a window of T/1.25 to T/0.75 around its band's target T, and
+       a count outside it ends the trim with every code at mid-scale and trimmed low. An error
+       of the clock inside the window cannot be told from an error of the filter, and the
+       logic bench checks that this is what happens.
+     - logic bench: clk 20% fast and 20% slow, with filter errors that keep the counts inside
+       the window and with ones that take them outside it, and each band's window checked about
+       2.5% beyond both ends
+   * - 20
+     - Trim without an oscillation. The sequencer's clear idled it whenever test was low, which
+       is the cal condition, and an oscillator that never starts gave a count that never ends,
+       leaving n2 and x5 shorted with the negative-resistance cell on. Power-down during a trim
+       takes vt to vss with the same result.
+     - high
+     - The sequencer's clear is rst_n low, or test and the trim both idle. rst_n low or test
+       raised during a trim ends it with every code at mid-scale and trimmed low, and the
+       sequencer's own order turns the cell off before the switches open. Every count stops at
+       T/0.75, and the waits for the oscillator's start and each settling time out after 441
+       cycles. The power-down part waits for the power-down mode, which is not built yet.
+     - logic bench: rst_n low and test raised during a trim, an oscillator that never starts,
+       cal during test mode; the power-down case stands in signoff/pending until that mode
+       is built
+   * - 21
+     - Bank sized on the 8.5 MHz node. A bank of 0.44 of the 8.5 MHz node is only 0.39 of the
+       7.5 MHz node, so the 7.5 MHz range is about ±19%, short of a crossing sample. One code
+       also corrects a different fraction of each band's node, and a code trimmed at 7.5 MHz
+       errs by about 3% at 8.5 MHz.
+     - medium
+     - One trim unit is 0.46/127 of the 7.5 MHz node on every node, so each node spans 0.771 to
+       1.225 of its reset-code value at 7.5 MHz (x3's bank at tt) and more in the other bands.
+       One cal trims all three bands and holds a code for each, and bw selects it.
+     - rows fc_trim and fc_trim_fast in every band; ``make trim`` at the crossings and the
+       mismatch samples; logic bench: a change of bw after a trim
+   * - 22
+     - Truncating search. One count a bit keeps the last code that passed, so the error is
+       one-sided and up to a whole step, and a fixed step moves the cut-off by step/k at the
+       node scale k.
+     - medium
+     - The target of every band carries half a code step (2.4 counts) so the search rounds to
+       the nearest code. A count spans 256 oscillator periods, 1,167 to 1,323 clk cycles at the
+       targets, and the code has 7 bits, whose steps measure 0.29 to 0.55% of the node.
+     - logic bench: known answers at untrimmed errors of -22, -10, 0, +10 and +22% in every
+       band, in both orders; rows fc_trim and fc_trim_fast
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

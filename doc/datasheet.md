@@ -1,9 +1,11 @@
 # aaf datasheet
 
 aaf is a sixth-order Butterworth lowpass for the baseband of one I/Q channel of a broadcast-TV
-receiver, in IHP SG13G2 with sg13_hv devices. Its cut-off is selected by bw[1:0] and is not trimmed.
-A test mode turns part of the filter into an oscillator whose frequency, counted by the tester and
-divided by a fixed ratio, gives the cut-off.
+receiver, in IHP SG13G2 with sg13_hv devices. Its cut-off is selected by bw[1:0]. It meets its
+specification untrimmed, within 20% at every corner, and a self-trim at power-up takes it within
+3%. A test mode turns part of the filter into an oscillator whose frequency, counted by the tester
+and divided by a fixed ratio, gives the cut-off, and the self-trim counts the same oscillator
+against clk.
 
 ## How it works
 
@@ -42,22 +44,25 @@ The buffer draws no current in normal mode.
 | vcm | output | analog | the inverters' trip point, common-mode reference for the mixer's own loop, no DC load |
 | bw[1:0] | input | vddd | 0: 7.5 MHz, 1: 8.0 MHz, 2 and 3: 8.5 MHz, static |
 | test | input | vddd | test mode, asynchronous |
-| clk, rst_n | input | vddd | sequencer clock (up to 50 MHz, needed only to enter test mode) and reset |
-| tout | output | vdd | test-mode oscillation, low in normal mode, 10 pF load |
+| clk, rst_n | input | vddd | clock (up to 50 MHz to enter test mode, 20 MHz within 0.1% during a trim) and reset, low while the supplies come up |
+| cal | input | vddd | a rising edge starts a trim while rst_n is high and test is low |
+| trimmed | output | vddd | high once every band's code is final, low after reset or a failed trim |
+| tout | output | vdd | oscillation in test mode and during a trim, low otherwise, 10 pF load |
 
 ## Modes
 
 | mode | rst_n | test | clk | what the filter does |
 |---|---|---|---|---|
-| normal | either | low | not needed | filters inp and inn onto outp and outn, tout low |
-| normal | low | either | not needed | as above |
-| test | high | high | 8 rising edges, then free | L3 and C4 oscillate and tout carries the oscillation |
+| normal | high | low | not needed | filters inp and inn onto outp and outn at the present codes, tout low |
+| reset | low | either | not needed | as normal, with every band's code at mid-scale (64) and trimmed low |
+| trim | high | low | 20 MHz | started by cal: the oscillator runs while each band's code is searched, about 1.5 ms |
+| test | high | high | 8 rising edges, then free | L3 and C4 oscillate at the present codes and tout carries the oscillation |
 
-The band decode is combinational, so bw[1:0] acts at once in either mode. The sequencer is cleared
-at once whenever rst_n or test is low, with or without a clock, so lowering either returns the
-filter to normal mode. Hold rst_n or test low while the supplies come up. The sequencer's flops
-have no defined state at power-up, and with both pins high and no clock they could start with the
-negative-resistance cell on.
+The band decode is combinational, so bw[1:0] acts at once in every mode but trim, where the band
+under trim is selected. The sequencer is cleared at once, with or without a clock, whenever rst_n
+is low or neither test nor a trim is active, so the filter then returns to normal mode. Hold rst_n
+low while the supplies come up. The trim's and the sequencer's flops have no defined state at
+power-up, and without a reset they could start with the negative-resistance cell on.
 
 With rst_n and test both high, the sequencer counts rising edges of clk:
 
