@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""aaf trim bench: the self-trim's codes from the RTL and the transistors' cut-off at them."""
+
+import fcntl
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from aafmeas import MeasurementError, cutoff, oscillation, read_wrdata  # noqa: E402
+from aafmeas.testmode import TEST_RATIO  # noqa: E402
+from aafmeas.trim import (BAND_NAMES, RESET_CODE, anchored_table, bank_from_bits,  # noqa: E402
+                          node_at_codes, oscillation_table, period_lines, read_harness,
+                          step_range_pct)
+from model import (BenchError, block_parameters, ladder_nodes, run_deck,  # noqa: E402
+                   standard_cells)
+
+BANDS = {"7p5": 7.5e6, "8p0": 8.0e6, "8p5": 8.5e6}
+
+# bw1 and bw0 of each band
+BAND_PINS = {"7p5": (0, 0), "8p0": (0, 1), "8p5": (1, 0)}
+
+# the resonator in test mode: L3's node and C4
+RESONATOR = ("x3", "n4")
+
+MAX_ROUNDS = 8
+
+printed = set()
+
+
+def figure(name, value):
+    printed.add(name)
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def failed(name, value, reason):
+    print(f"{name} not measured: {str(reason).replace('=', ':')}")
+    figure(name, value)
+
+
+# ngspice runs, at most TRIM_SLOTS of them at once over every bench process that shares the
+# folder TRIM_SLOT_DIR (make trim); one at a time otherwise
+
+def slot_count():
+    return int(os.environ.get("TRIM_SLOTS", "1"))
+
+
+class Slot:
+    def __enter__(self):
+        folder = os.environ.get("TRIM_SLOT_DIR")
+        self.handle = None
+        if not folder:
+            return self
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(slot_count()):
+                handle = open(Path(folder) / f"slot{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(0.5)
+
+    def __exit__(self, *exc):
+        if self.handle is not None:
+            self.handle.close()
+
+
+def simulate(template, name, folder, point=None):
+    """One deck in its own folder, with the band and code of `point` written beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if point is not None:
+        band, code = point
+        bw1, bw0 = BAND_PINS[band]
+        (folder / "trim_point.spice").write_text(
+            f"* band {band} and code {code}, written by benches/trim.py\n"
+            f".param code={code} bw1_level={{{bw1}*vddd}} bw0_level={{{bw0}*vddd}}\n")
+    with Slot():
+        run_deck(template, name, folder, standard_cells())
+
+
+# Bank capacitance at every code and the nodes' values at the reset code
+
+# codes of the bank deck: 0, each bit alone, and two that check that the bits add
+BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 63, 127)
+
+
+def bank_lines(sizes):
+    lines = ["* trim banks of x3 and n4, sized from aaf_core by benches/trim.py"]
+    for node in RESONATOR:
+        for code in BANK_CODES:
+            name = f"{node}_{code}"
+            bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(6, -1, -1))
+            lines += [
+                f"vtb_{name} tb_{name}p cm dc 0 ac 0.5",
+                f"etb_{name} tb_{name}n cm tb_{name}p cm -1",
+                f"xtb_{name} tb_{name}p tb_{name}n 0 0 {bits} 0 capbank {sizes[node]}",
+            ]
+    return "\n".join(lines) + "\n"
+
+
+def banks(run):
+    """Each resonator node's value at the reset code in each band, and its bank at every code."""
+    sizes = ladder_nodes(ROOT / "netlist" / "aaf_core.spice")[0]
+    folder = run / "banks"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trim_banks.spice").write_text(bank_lines(sizes))
+    simulate("benches/trim_banks.sp", "trim_banks", folder)
+    table = read_wrdata(folder / "trim_banks.txt")
+    if table.data.shape != (len(BANK_CODES), 4) or list(table.scale) != list(BANK_CODES):
+        raise BenchError(f"trim_banks.txt: codes {list(table.scale)} where {list(BANK_CODES)} are expected")
+    bank, worst = {}, 0.0
+    for node, column in zip(RESONATOR, (1, 3)):
+        bank[node], check = bank_from_bits(dict(zip(BANK_CODES, table.column(column))))
+        worst = max(worst, check)
+    figure("trim_bits_add_ff", worst * 1e15)
+
+    with Slot():
+        values, _ = block_parameters(run)
+    nodes = {}
+    for node in RESONATOR:
+        value = values[f"c_{node}"]
+        nodes[node] = {"8p5": value, "8p0": value + values[f"ca_{node}"],
+                       "7p5": value + values[f"ca_{node}"] + values[f"cb_{node}"]}
+    return nodes, bank
+
+
+def model_tables(f_reset, nodes, bank):
+    return {band: oscillation_table(f_reset[band], [(nodes[node][band], bank[node]) for node in RESONATOR])
+            for band in BAND_NAMES}
+
+
+# Transistor runs
+
+def response(path):
+    table = read_wrdata(path)
+    return table.scale, table.column(1)
+
+
+def reset_testmode(run):
+    """Untrimmed cut-off and oscillation of each band, from the tm bench's deck at the reset code."""
+    folder = run / "tm"
+    simulate("benches/tm.sp", "tm", folder)
+    untrimmed, f_osc = {}, {}
+    for band in BAND_NAMES:
+        untrimmed[band] = cutoff(*response(folder / f"tm_ac_{band}.txt"))
+        table = read_wrdata(folder / f"tm_osc_{band}.txt")
+        f_osc[band] = oscillation(table.scale, table.column(3), 1e-6).frequency
+    return untrimmed, f_osc
+
+
+def trim_oscillation(run, band, code):
+    folder = run / f"tm_{band}_{code:03d}"
+    simulate("benches/trim_tm.sp", "trim_tm", folder, (band, code))
+    table = read_wrdata(folder / "trim_tm_osc.txt")
+    return oscillation(table.scale, table.column(1), 1e-6).frequency
+
+
+def trimmed_cutoff(run, band, code):
+    folder = run / f"ac_{band}"
+    simulate("benches/trim_ac.sp", "trim_ac", folder, (band, code))
+    return cutoff(*response(folder / "trim_ac.txt"))
+
+
+# The logic
+
+def harness(run, tables):
+    folder = run / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "periods.txt").write_text(period_lines([tables[band] for band in BAND_NAMES]))
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-s", "trim_tb", "-o", "trim_tb.vvp", *sources, str(ROOT / "benches" / "trim_tb.sv")],
+        cwd=folder, capture_output=True, text=True)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"the trim harness does not compile, see {folder / 'compile.log'}")
+    ran = subprocess.run(["vvp", "-N", "trim_tb.vvp", "+table=periods.txt"], cwd=folder,
+                         capture_output=True, text=True, timeout=600)
+    (folder / "harness.log").write_text(ran.stdout + ran.stderr)
+    errors = [line for line in ran.stdout.splitlines() if line.startswith("error")]
+    if ran.returncode != 0 or errors:
+        raise BenchError(f"the trim harness stopped: {errors[0] if errors else f'exit {ran.returncode}'}")
+    return read_harness(ran.stdout)
+
+
+def search_on_transistors(run, model, start):
+    """Codes chosen by the logic when every code that it visits runs on the transistors.
+
+    Each round lets the logic search on a table anchored at the codes measured so far, then
+    measures the codes that it visited and had no measurement. The set of visited codes is
+    closed, and every decision the logic took came from the transistors, when a round visits
+    only measured codes.
+    """
+    measured = {band: {} for band in BAND_NAMES}
+    pending = {(band, code) for band in BAND_NAMES for code in start[band]}
+    runs = 0
+    with ThreadPoolExecutor(max_workers=slot_count()) as pool:
+        for round_number in range(1, MAX_ROUNDS + 1):
+            points = sorted(pending)
+            found = pool.map(lambda point: trim_oscillation(run, *point), points)
+            for (band, code), frequency in zip(points, found):
+                measured[band][code] = frequency
+            runs += len(points)
+            tables = {band: anchored_table(measured[band], model[band]) for band in BAND_NAMES}
+            record = harness(run, tables)
+            pending = {(band, code) for band in BAND_NAMES for code in record.visits[band]
+                       if code not in measured[band]}
+            if not pending:
+                return record, measured, runs, round_number
+    raise BenchError(f"the visited codes were not closed after {MAX_ROUNDS} rounds")
+
+
+def write_visits(run, record, measured, model):
+    lines = ["band,code,visited,f_osc_hz,source"]
+    for band in BAND_NAMES:
+        for code in sorted(set(record.visits[band]) | set(measured[band])):
+            source = "transistors" if code in measured[band] else "bank sizes"
+            value = measured[band].get(code, model[band][code])
+            lines.append(f"{band},{code},{int(code in record.visits[band])},{value:.6e},{source}")
+    (run / "trim_visits.csv").write_text("\n".join(lines) + "\n")
+
+
+def bench(run, transistors):
+    nodes, bank = banks(run)
+
+    # monotonicity and step of the bank, against each node in each band
+    steps = [step_range_pct(nodes[node][band], bank[node]) for node in RESONATOR for band in BAND_NAMES]
+    figure("trim_step_min_pct", min(low for low, _ in steps))
+    figure("trim_step_max_pct", max(high for _, high in steps))
+    for node in RESONATOR:
+        values = node_at_codes(nodes[node]["7p5"], bank[node])
+        figure(f"{node}_range_7p5_low", values[0] / values[RESET_CODE])
+        figure(f"{node}_range_7p5_high", values[-1] / values[RESET_CODE])
+
+    untrimmed, f_reset = reset_testmode(run)
+    for band, nominal in BANDS.items():
+        figure(f"fc_untrimmed_{band}_pct", 100 * (untrimmed[band] / nominal - 1))
+        figure(f"f_osc_reset_{band}_mhz", f_reset[band] / 1e6)
+    model = model_tables(f_reset, nodes, bank)
+
+    if transistors:
+        first = harness(run, model)
+        record, measured, runs, rounds = search_on_transistors(run, model, first.visits)
+        figure("transistor_runs", runs)
+        figure("rounds", rounds)
+    else:
+        record, measured = harness(run, model), {band: {} for band in BAND_NAMES}
+    write_visits(run, record, measured, model)
+    figure("trimmed", int(record.trimmed))
+    for band in BAND_NAMES:
+        figure(f"code_{band}", record.codes[band])
+        figure(f"visits_{band}", len(record.visits[band]))
+
+    if not record.trimmed:
+        for band in BAND_NAMES:
+            failed(f"fc_trim_{band}_pct", -100, "the trim ended with trimmed low")
+        return
+
+    for band, nominal in BANDS.items():
+        code = record.codes[band]
+        predicted = untrimmed[band] * model[band][code] / f_reset[band]
+        figure(f"fc_predicted_{band}_pct", 100 * (predicted / nominal - 1))
+        try:
+            found = trimmed_cutoff(run, band, code)
+        except MeasurementError as error:
+            failed(f"fc_trim_{band}_pct", -100, error)
+            continue
+        figure(f"fc_trim_{band}_pct", 100 * (found / nominal - 1))
+
+
+# With --transistors (make trim) every code that the logic visits runs on the transistors.
+def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--transistors"]):
+        raise BenchError("usage: trim.py [--transistors]")
+    bench(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments == ["--transistors"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        for band in BAND_NAMES:
+            if f"fc_trim_{band}_pct" not in printed:
+                failed(f"fc_trim_{band}_pct", -100, error)
+        sys.exit(f"trim: {error}")

@@ -124,7 +124,8 @@ make test   # the measurement code's tests, then signoff run on every configurat
 `.ci/run` installs what the build uses and calls `make test`, then prints the elapsed time and the
 time of each bench. Longer runs are make targets whose results are recorded: `make crossings`
 (the crossings of transistor and passive corners), `make model-records` (HD3 against amplitude
-and the group delay, from the model) and `make tuning-mismatch`. `make logic` runs the control
+and the group delay, from the model), `make tuning-mismatch` and `make trim` (the self-trim with
+the transistors at every code that the logic visits, recorded in doc/trim.md). `make logic` runs the control
 logic's testbench and reset test, `make flow` its stock OpenROAD flow, and `make datasheet
 RUN="name"` writes the characteristics tables and the response and test-mode plots from a finished
 sign-off run. The project needs the
