@@ -2,7 +2,6 @@
 """aaf trim bench: the self-trim's codes from the RTL and the transistors' cut-off at them."""
 
 import fcntl
-import math
 import os
 import subprocess
 import sys
@@ -15,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from aafmeas import MeasurementError, cutoff, oscillation, read_wrdata  # noqa: E402
-from aafmeas.testmode import TEST_RATIO  # noqa: E402
 from aafmeas.trim import (BAND_NAMES, RESET_CODE, anchored_table, bank_from_bits,  # noqa: E402
                           node_at_codes, oscillation_table, period_lines, read_harness,
                           step_range_pct)
@@ -49,7 +47,12 @@ def failed(name, value, reason):
 # folder TRIM_SLOT_DIR (make trim); one at a time otherwise
 
 def slot_count():
-    return int(os.environ.get("TRIM_SLOTS", "1"))
+    if not os.environ.get("TRIM_SLOT_DIR"):
+        return 1
+    count = os.environ.get("TRIM_SLOTS", "1")
+    if not count.isdigit() or int(count) < 1:
+        raise BenchError(f"TRIM_SLOTS={count} is not a count of ngspice runs")
+    return int(count)
 
 
 class Slot:
@@ -76,15 +79,11 @@ class Slot:
             self.handle.close()
 
 
-def simulate(template, name, folder, point=None):
-    """One deck in its own folder, with the band and code of `point` written beside it."""
+def simulate(template, name, folder, settings=None):
+    """One deck in its own folder, with its own settings written beside it."""
     folder.mkdir(parents=True, exist_ok=True)
-    if point is not None:
-        band, code = point
-        bw1, bw0 = BAND_PINS[band]
-        (folder / "trim_point.spice").write_text(
-            f"* band {band} and code {code}, written by benches/trim.py\n"
-            f".param code={code} bw1_level={{{bw1}*vddd}} bw0_level={{{bw0}*vddd}}\n")
+    for file_name, text in (settings or {}).items():
+        (folder / file_name).write_text(f"* written by benches/trim.py\n{text}")
     with Slot():
         run_deck(template, name, folder, standard_cells())
 
@@ -159,16 +158,25 @@ def reset_testmode(run):
     return untrimmed, f_osc
 
 
-def trim_oscillation(run, band, code):
-    folder = run / f"tm_{band}_{code:03d}"
-    simulate("benches/trim_tm.sp", "trim_tm", folder, (band, code))
-    table = read_wrdata(folder / "trim_tm_osc.txt")
-    return oscillation(table.scale, table.column(1), 1e-6).frequency
+def trim_oscillations(run, codes):
+    """Oscillation of each band at its own code, from one trim-mode run through the three bands."""
+    folder = run / ("tm_" + "_".join(f"{codes[band]:03d}" for band in BAND_NAMES))
+    simulate("benches/trim_tm.sp", "trim_tm", folder, {"trim_codes.spice": (
+        f".param code={codes['8p0']}\n"
+        f"vtrimcode_7p5 trimcode_7p5 0 dc {codes['7p5']}\n"
+        f"vtrimcode_8p5 trimcode_8p5 0 dc {codes['8p5']}\n")})
+    found = {}
+    for band in BAND_NAMES:
+        table = read_wrdata(folder / f"trim_tm_{band}.txt")
+        found[band] = oscillation(table.scale, table.column(1), 1e-6).frequency
+    return found
 
 
-def trimmed_cutoff(run, band, code):
-    folder = run / f"ac_{band}"
-    simulate("benches/trim_ac.sp", "trim_ac", folder, (band, code))
+def band_cutoff(run, band, code):
+    folder = run / f"ac_{band}_{code:03d}"
+    bw1, bw0 = BAND_PINS[band]
+    simulate("benches/trim_ac.sp", "trim_ac", folder, {"trim_point.spice": (
+        f".param code={code} bw1_level={{{bw1}*vddd}} bw0_level={{{bw0}*vddd}}\n")})
     return cutoff(*response(folder / "trim_ac.txt"))
 
 
@@ -194,30 +202,39 @@ def harness(run, tables):
     return read_harness(ran.stdout)
 
 
-def search_on_transistors(run, model, start):
+def reset_on_transistors(run, pool):
+    """Untrimmed cut-off from the .ac and oscillation from the trim-mode run, at the reset code."""
+    cutoffs = {band: pool.submit(band_cutoff, run, band, RESET_CODE) for band in BAND_NAMES}
+    f_reset = trim_oscillations(run, {band: RESET_CODE for band in BAND_NAMES})
+    return {band: job.result() for band, job in cutoffs.items()}, f_reset
+
+
+def search_on_transistors(run, model, f_reset, pool):
     """Codes chosen by the logic when every code that it visits runs on the transistors.
 
     Each round lets the logic search on a table anchored at the codes measured so far, then
-    measures the codes that it visited and had no measurement. The set of visited codes is
-    closed, and every decision the logic took came from the transistors, when a round visits
-    only measured codes.
+    measures the codes that it visited and had no measurement, one code of each band a run.
+    The set of visited codes is closed, and every decision of the logic came from the
+    transistors, when a round visits only measured codes.
     """
-    measured = {band: {} for band in BAND_NAMES}
-    pending = {(band, code) for band in BAND_NAMES for code in start[band]}
-    runs = 0
-    with ThreadPoolExecutor(max_workers=slot_count()) as pool:
-        for round_number in range(1, MAX_ROUNDS + 1):
-            points = sorted(pending)
-            found = pool.map(lambda point: trim_oscillation(run, *point), points)
-            for (band, code), frequency in zip(points, found):
-                measured[band][code] = frequency
-            runs += len(points)
-            tables = {band: anchored_table(measured[band], model[band]) for band in BAND_NAMES}
-            record = harness(run, tables)
-            pending = {(band, code) for band in BAND_NAMES for code in record.visits[band]
-                       if code not in measured[band]}
-            if not pending:
-                return record, measured, runs, round_number
+    measured = {band: {RESET_CODE: f_reset[band]} for band in BAND_NAMES}
+    runs = 1
+    for round_number in range(1, MAX_ROUNDS + 1):
+        tables = {band: anchored_table(measured[band], model[band]) for band in BAND_NAMES}
+        record = harness(run, tables)
+        pending = {band: [code for code in record.visits[band] if code not in measured[band]]
+                   for band in BAND_NAMES}
+        count = max(len(codes) for codes in pending.values())
+        if count == 0:
+            return record, measured, runs, round_number
+
+        # a band with fewer new codes than the others runs its last one again
+        points = [{band: codes[min(index, len(codes) - 1)] if codes else RESET_CODE
+                   for band, codes in pending.items()} for index in range(count)]
+        for codes, found in zip(points, pool.map(lambda codes: trim_oscillations(run, codes), points)):
+            for band, frequency in found.items():
+                measured[band].setdefault(codes[band], frequency)
+        runs += count
     raise BenchError(f"the visited codes were not closed after {MAX_ROUNDS} rounds")
 
 
@@ -231,7 +248,7 @@ def write_visits(run, record, measured, model):
     (run / "trim_visits.csv").write_text("\n".join(lines) + "\n")
 
 
-def bench(run, transistors):
+def bench(run, transistors, pool):
     nodes, bank = banks(run)
 
     # monotonicity and step of the bank, against each node in each band
@@ -243,15 +260,14 @@ def bench(run, transistors):
         figure(f"{node}_range_7p5_low", values[0] / values[RESET_CODE])
         figure(f"{node}_range_7p5_high", values[-1] / values[RESET_CODE])
 
-    untrimmed, f_reset = reset_testmode(run)
+    untrimmed, f_reset = reset_on_transistors(run, pool) if transistors else reset_testmode(run)
     for band, nominal in BANDS.items():
         figure(f"fc_untrimmed_{band}_pct", 100 * (untrimmed[band] / nominal - 1))
         figure(f"f_osc_reset_{band}_mhz", f_reset[band] / 1e6)
     model = model_tables(f_reset, nodes, bank)
 
     if transistors:
-        first = harness(run, model)
-        record, measured, runs, rounds = search_on_transistors(run, model, first.visits)
+        record, measured, runs, rounds = search_on_transistors(run, model, f_reset, pool)
         figure("transistor_runs", runs)
         figure("rounds", rounds)
     else:
@@ -267,12 +283,14 @@ def bench(run, transistors):
             failed(f"fc_trim_{band}_pct", -100, "the trim ended with trimmed low")
         return
 
+    # the bank sizes' prediction at the final code, then the transistors
+    jobs = {band: pool.submit(band_cutoff, run, band, record.codes[band]) for band in BAND_NAMES}
     for band, nominal in BANDS.items():
         code = record.codes[band]
         predicted = untrimmed[band] * model[band][code] / f_reset[band]
         figure(f"fc_predicted_{band}_pct", 100 * (predicted / nominal - 1))
         try:
-            found = trimmed_cutoff(run, band, code)
+            found = jobs[band].result()
         except MeasurementError as error:
             failed(f"fc_trim_{band}_pct", -100, error)
             continue
@@ -284,7 +302,8 @@ def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--transistors"]):
         raise BenchError("usage: trim.py [--transistors]")
-    bench(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments == ["--transistors"])
+    with ThreadPoolExecutor(max_workers=slot_count()) as pool:
+        bench(Path(os.environ.get("SIGNOFF_DIR", ".")), arguments == ["--transistors"], pool)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 TRIM_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 TRIM_CONFIG := benches/blocks/trim.toml
 TRIM_CORNERS := tt slow fast ss_fast_passives ff_slow_passives
+# A shorter record can name its own runs, for example make trim TRIM_RUNS="trim-tt trim-slow".
 TRIM_RUNS := $(TRIM_CORNERS:%=trim-%) trim-slow-mismatch
 
 # Worst untrimmed point of each corner and crossing. The slow point also runs the ac bench's five

@@ -129,7 +129,10 @@ def write(runs, out, name):
             f"| {number(figures.get('rounds'), 0)} | {number(figures.get('transistor_runs'), 0)} "
             f"| {number(figures.get('trim_step_min_pct'))} | {number(figures.get('trim_step_max_pct'))} |")
     for run, status in empty:
-        lines.append(f"| {run} | all | none | none | none | none | failed: no point ran, status {status} |")
+        if status == "not run":
+            lines.append(f"| {run} | all | none | none | none | none | not run in this record |")
+        else:
+            lines.append(f"| {run} | all | none | none | none | none | failed: no point ran, status {status} |")
 
     lines += [
         "",
@@ -145,8 +148,8 @@ def write(runs, out, name):
         "",
     ]
     out.write_text("\n".join(lines))
-    return [(run, status) for run, status, _ in found + [(run, status, None) for run, status in empty]
-            if status != "0"]
+    runs_seen = {(run, status) for run, status, _ in found} | set(empty)
+    return [(run, status) for run, status in runs_seen if status not in ("0", "not run")]
 
 
 def main():
