@@ -5,6 +5,7 @@ import fcntl
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -56,27 +57,75 @@ def slot_count():
 
 
 class Slot:
+    """A slot for one ngspice run, handed out in the order in which they were asked for.
+
+    Each request holds a lock on its own ticket file in the waiting folder while it waits, and
+    only the lowest ticket takes a free slot. A ticket whose lock is free was left by a process
+    that is gone, and is removed. Without the order, the points with the most runs waiting took
+    nearly every slot and a point that started late waited for all of them.
+    """
+
     def __enter__(self):
-        folder = os.environ.get("TRIM_SLOT_DIR")
         self.handle = None
+        folder = os.environ.get("TRIM_SLOT_DIR")
         if not folder:
             return self
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(slot_count()):
-                handle = open(Path(folder) / f"slot{index}", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.handle = handle
-                return self
-            time.sleep(0.5)
+        folder = Path(folder)
+        waiting = folder / "waiting"
+        waiting.mkdir(parents=True, exist_ok=True)
+
+        # The ticket is locked before it appears under its name, so no other process can take it
+        # for a stale one.
+        claim = open(waiting / f"new-{os.getpid()}-{threading.get_ident()}", "w")
+        fcntl.flock(claim, fcntl.LOCK_EX)
+        ticket = waiting / f"{self.next_ticket(folder):012d}"
+        os.rename(claim.name, ticket)
+        try:
+            while True:
+                if self.first(waiting, ticket):
+                    for index in range(slot_count()):
+                        handle = open(folder / f"slot{index}", "w")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        self.handle = handle
+                        return self
+                time.sleep(0.5)
+        finally:
+            ticket.unlink(missing_ok=True)
+            claim.close()
 
     def __exit__(self, *exc):
         if self.handle is not None:
             self.handle.close()
+
+    @staticmethod
+    def next_ticket(folder):
+        with open(folder / "tickets", "a+") as counter:
+            fcntl.flock(counter, fcntl.LOCK_EX)
+            counter.seek(0)
+            issued = int(counter.read() or 0)
+            counter.seek(0)
+            counter.truncate()
+            counter.write(str(issued + 1))
+        return issued
+
+    @staticmethod
+    def first(waiting, ticket):
+        for other in sorted(waiting.glob("[0-9]*")):
+            if other == ticket:
+                return True
+            try:
+                with open(other) as held:
+                    fcntl.flock(held, fcntl.LOCK_SH | fcntl.LOCK_NB)
+                other.unlink(missing_ok=True)
+            except BlockingIOError:
+                return False
+            except FileNotFoundError:
+                continue
+        return False
 
 
 def simulate(template, name, folder, settings=None):
