@@ -116,7 +116,12 @@ def write(runs, out, name):
             key = f"fc_trim_{band}_pct"
             reason = reasons.get(key)
             if reason is None and key not in figures:
-                reason = errors[-1] if errors else f"the run ended with status {status}"
+                if errors:
+                    reason = errors[-1]
+                elif status == "not run":
+                    reason = "the run left no status"
+                else:
+                    reason = f"the run ended with status {status}"
             code = figures.get(f"code_{band}")
             visited = [row["code"] for row in visits.get(band, []) if row["visited"] == "1"]
             lines.append(
