@@ -65,13 +65,13 @@ C {lab_pin.sym} 470 370 0 0 {name=lsb2d lab=bn}
 C {lab_pin.sym} 430 400 0 0 {name=lsb2g lab=sb}
 C {lab_pin.sym} 470 430 0 0 {name=lsb2s lab=vss}
 C {lab_pin.sym} 470 400 0 0 {name=lsb2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=lw1a lab=p}
 C {lab_pin.sym} 600 30 0 0 {name=lw1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=lw2a lab=n}
 C {lab_pin.sym} 700 30 0 0 {name=lw2b lab=vss}
-T {wire load: node bus across the bank} 560 50 0 0 0.2 0.2 {}
+T {wire load: node bus across the base, band and trim banks, a third longer with the trim bank} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CT0P model=cap_cmim w='wt' l='wt' m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=lt0pa lab=p}
 C {lab_pin.sym} 0 630 0 0 {name=lt0pb lab=tp0}
