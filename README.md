@@ -3,29 +3,33 @@
 aaf is the anti-aliasing filter of one I/Q channel of a broadcast-TV receiver on IHP SG13G2. It is
 a sixth-order Gm-C Butterworth lowpass, a simulation of the doubly terminated LC ladder Rs, L1, C2,
 L3, C4, L5, C6, RL, built from one transconductor unit: Nauta's six-inverter cell in sg13_hv devices.
-The cut-off is 7.5, 8.0 or 8.5 MHz, selected by the pins bw[1:0], and it is untrimmed. A replica loop
-holds every unit's transconductance at 1/R of an on-chip rppd and rsil resistor by moving the
-inverters' shared supply rail vt, so the cut-off follows the RC product of that resistor and the
-node capacitors, which are all MIM. The resistor's short rppd segments, whose contact heads carry
-a negative tempco and no sheet corner, narrow the untrimmed spread enough to stay inside 20%. The
-gyrator core is drawn in KLayout (layout/gyrator.py), and the whole-filter benches simulate it as
-extracted.
+The cut-off is 7.5, 8.0 or 8.5 MHz, selected by the pins bw[1:0]. A replica loop holds every unit's
+transconductance at 1/R of an on-chip rppd and rsil resistor by moving the inverters' shared supply
+rail vt, so the cut-off follows the RC product of that resistor and the node capacitors, which are
+all MIM. The resistor's short rppd segments, whose contact heads carry a negative tempco and no
+sheet corner, narrow the untrimmed spread enough to stay inside 20%. A self-trim, started by the
+pin cal at power-up, then searches a 7-bit trim code of every node's capacitor bank from the
+test-mode oscillator's count against the 20 MHz clock and takes the cut-off within 3% in each
+band. The gyrator core is drawn in KLayout (layout/gyrator.py), and the whole-filter benches
+simulate it as extracted.
 
 In test mode the middle inductor and its shunt capacitor become a resonator at fc/1.937, a
 negative-resistance cell keeps it oscillating, and a buffer drives the frequency to the tester on
-tout.
+tout. The self-trim runs the same oscillator with test low and counts it through a down shifter.
 
 ```
-            bw[1:0] test clk rst_n (vddd)
-                 |
-            +----------+   sel_a sel_b iso neg_en kick osc_en   +-----------+
-            | aaf_ctrl |---------------------------------------->| lvlshift  |--> banks, switches
-            +----------+                                        +-----------+
-  inp --+   +-----------------------------------------------------------+   +-- outp
-        +-->| Rs-L1 --- C2 --- L3 (gyrator) --- C4 --- L5 (gyrator) --- C6-RL|-->+
-  inn --+   +-----------------------------------------------------------+   +-- outn
-                                 | n4                          all units on vt
-                           negr, testbuf --> tout
+      bw[1:0] test cal clk rst_n (vddd)      trimmed
+                 |                              ^
+            +----------------------------------+   sel_a sel_b iso neg_en    +-----------+
+            | aaf_ctrl: sequencer, self-trim   |------------------------------>| lvlshift  |--> banks,
+            +----------------------------------+   kick osc_en code[6:0]     +-----------+    switches
+                 ^ osc (vddd)
+                 +------------------------------- downshift <------------------------+
+  inp --+   +------------------------------------------------------------+   +-- outp |
+        +-->| Rs-L1 --- C2 --- L3 (gyrator) --- C4 --- L5 (gyrator) --- C6-RL |-->+      |
+  inn --+   +------------------------------------------------------------+   +-- outn |
+                                 | n4                          all units on vt        |
+                           negr, testbuf --> tout ------------------------------------+
   +------+   +--------+   +---------+   +------+
   | bias |-->| replica|-->| tuneamp |-->| pass |--> vt        vcmref --> vcm
   +------+   +--------+   +---------+   +------+
@@ -124,8 +128,10 @@ make test   # the measurement code's tests, then signoff run on every configurat
 `.ci/run` installs what the build uses and calls `make test`, then prints the elapsed time and the
 time of each bench. Longer runs are make targets whose results are recorded: `make crossings`
 (the crossings of transistor and passive corners), `make model-records` (HD3 against amplitude
-and the group delay, from the model), `make tuning-mismatch` and `make trim` (the self-trim with
-the transistors at every code that the logic visits, recorded in doc/trim.md). `make logic` runs the control
+and the group delay, from the model), `make tuning-mismatch`, `make trim` (the self-trim with
+the transistors at every code that the logic visits, at the corners, the crossings and five
+mismatch samples, recorded in doc/trim.md) and `make trim-curve` (the cut-off against the trim
+code, for the datasheet's plot). `make logic` runs the control
 logic's testbench and reset test, `make flow` its stock OpenROAD flow, and `make datasheet
 RUN="name"` writes the characteristics tables and the response and test-mode plots from a finished
 sign-off run. The project needs the
