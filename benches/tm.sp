@@ -41,8 +41,16 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
 * four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
-stop when time > 450n
+* The clock's edges run with the factor at 1 too, from 40 ns on. With 7 there, and the trim bank
+* in the circuit, the run at fast, -40 C, 3.6 V stopped at the clock edge at 100 ns (failure note
+* "Test-mode run stops on a clock edge with kit buffers on the logic pins"). The operating point's
+* own transient keeps 7, because with 1 it failed at -40 C and 3.0 V.
+stop when time > 40n
 run
+delete all
+option trtol=1
+stop when time > 450n
+resume
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

@@ -21,8 +21,13 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-stop when time > 450n
+* truncation-error factor at 1 from 40 ns, before the clock's first edge, as in the tm bench
+stop when time > 40n
 run
+delete all
+option trtol=1
+stop when time > 450n
+resume
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

@@ -19,3 +19,15 @@ Fix: 1 nS from every node to ground (the configuration's rshunt, 2.5e-6 of a uni
 the floating nodes have a conductance the solver can work with. With it no run stops on a clock
 edge at any of the 18 points. The flops are the kit's cells, whose stack nodes the design cannot
 change.
+
+The stop came back with the trim bank. The clean-clone CI run of b9cd2e7 stopped the tm bench at
+fast, -40 C, 3.6 V at 100.27 ns, 0.27 ns into the clock edge at 100 ns, with "trouble with node
+vcm". Every node of a copy of that run was saved up to the stop: none moved by more than a few
+millivolts over its last four points, the clock buffer's input had risen 0.36 V, and the flops'
+stack nodes sat at -2.8 mV and 0.52 V as before. The same circuit with 15 fF in place of 20 fF of
+wire on each bank's node bus ran through, so the stop is numerical and moves with any small change
+of the circuit. On copies of the run, 10 nS on every node moved the stop to the edge at 50 ns
+(xbuftest.net1), and the fixture without the load on osc kept it at 100 ns (xbuftest.net1). The
+buffers' input edges at 2 ns, or the truncation-error factor at 1 from the start of the transient
+in place of 7 until 450 ns, each ran through to 450 ns. The tm deck (and make trim's trim_tm deck)
+now runs the sequencer with the factor at 1 too, which only makes the steps shorter.
