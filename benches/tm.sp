@@ -6,8 +6,11 @@
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6 code5 code4 code3 code2 code1 code0 osc aaf_top
 
 * rst_n and test rise, and the 20 MHz clock gives the sequencer the eight edges that take it to
-* its run state (osc_en at 400 ns), then stops
-.param rst_level={vddd} test_level={vddd} clk_level={vddd} clk_cycles=8
+* its run state (osc_en at 400 ns), then stops. The kit buffers' inputs get 2 ns edges here, and
+* the pins still the buffers' own: with 1 ns and the trim bank in the circuit, the run stopped on a
+* clock edge at one point or another (failure note "Test-mode run stops on a clock edge with kit
+* buffers on the logic pins").
+.param rst_level={vddd} test_level={vddd} clk_level={vddd} clk_cycles=8 logic_edge=2n
 
 * Gear lowers the oscillator's frequency as the step grows (by 0.9% at 10 ns). With the 5 ns
 * limit and reltol 1e-3 it still reads about 0.3% low against runs at reltol 1e-5, where the
@@ -41,16 +44,8 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
 * four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
-* The clock's edges run with the factor at 1 too, from 40 ns on. With 7 there, and the trim bank
-* in the circuit, the run at fast, -40 C, 3.6 V stopped at the clock edge at 100 ns (failure note
-* "Test-mode run stops on a clock edge with kit buffers on the logic pins"). The operating point's
-* own transient keeps 7, because with 1 it failed at -40 C and 3.0 V.
-stop when time > 40n
-run
-delete all
-option trtol=1
 stop when time > 450n
-resume
+run
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

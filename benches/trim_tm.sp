@@ -10,7 +10,8 @@
 xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6 code5 code4 code3 code2 code1 code0 osc aaf_top
 
 * test stays low: trim_run releases the sequencer, which takes eight clock edges to its run state
-.param rst_level={vddd} trim_run_level={vddd} clk_level={vddd} clk_cycles=8 bw0_level={vddd}
+* 2 ns edges into the logic pins' buffers, as in the tm bench
+.param rst_level={vddd} trim_run_level={vddd} clk_level={vddd} clk_cycles=8 bw0_level={vddd} logic_edge=2n
 
 * As in the tm bench: 8.0 MHz first, then 7.5 and 8.5 MHz with the band pins and the code moved
 * while the oscillation runs, each counted over the last microsecond of its time, at the tm
@@ -21,13 +22,8 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* truncation-error factor at 1 from 40 ns, before the clock's first edge, as in the tm bench
-stop when time > 40n
-run
-delete all
-option trtol=1
 stop when time > 450n
-resume
+run
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

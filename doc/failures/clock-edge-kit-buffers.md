@@ -29,5 +29,9 @@ wire on each bank's node bus ran through, so the stop is numerical and moves wit
 of the circuit. On copies of the run, 10 nS on every node moved the stop to the edge at 50 ns
 (xbuftest.net1), and the fixture without the load on osc kept it at 100 ns (xbuftest.net1). The
 buffers' input edges at 2 ns, or the truncation-error factor at 1 from the start of the transient
-in place of 7 until 450 ns, each ran through to 450 ns. The tm deck (and make trim's trim_tm deck)
-now runs the sequencer with the factor at 1 too, which only makes the steps shorter.
+in place of 7 until 450 ns, each ran through to 450 ns. The factor at 1 from 40 ns on (the
+operating point's transient keeps 7, because with 1 it failed at -40 C and 3.0 V) then stopped the
+first 450 ns at tt with 0.9 and 1.1 pF at the clock edge at 350 ns, while the 2 ns input edges
+took all 18 points of the grid through the first 450 ns. The tm deck (and make trim's trim_tm
+deck) now gives the kit buffers' inputs 2 ns edges. The pins still carry the buffers' own edges,
+and the other benches keep 1 ns.
