@@ -27,6 +27,11 @@ gate capacitance; ngspice lost the operating point of some mismatch samples with
 oxide's corner moves with the MIM's at the fast crossing, so the nodes are now all MIM (failure
 note "Gate share removed from the node capacitors").
 
+Every node's bank also holds the trim bank, seven binary-weighted MIM branches a side switched to
+vss, at mid-scale after reset. The base MIM is smaller by the trim bank's capacitance at that
+code, so the untrimmed figures below are those of the filter at the reset code, and the self-trim
+(below) moves all six nodes by the same factor.
+
 In test mode the control logic closes two switches that short nodes n2 and x5 differentially. The
 middle inductor and its node capacitor then ring at about fc/1.937. A current-starved unit of reversed
 polarity on n4 supplies negative conductance, a small current kick starts the oscillation, and a
@@ -114,6 +119,94 @@ against what a tester would count. The test buffer's squarer and level shift cha
 ratio was measured (failure note "Test-mode run stops at fast and -40 C"); its input stages, which
 load the resonator, did not, and the ratio was not measured again.
 
+## Self-trim
+
+The untrimmed cut-off spreads about ±18% over the corners, because the rppd body of R_ref and the
+MIM of the nodes both move about ±10% and move the cut-off the same way. The self-trim corrects
+that spread in capacitance. Every node's bank holds a 7-bit binary-weighted trim bank of MIM,
+switched to vss by sg13_hv NMOS like the band banks, and the logic searches its code from the
+test-mode oscillator's frequency counted against clk. The units' current, the rail, the linearity
+and the noise do not move with the code.
+
+| quantity | value |
+|---|---|
+| code | 7 bits, one for each band, reset and mid-scale 64 |
+| trim unit | 0.46/127 of the node's 7.5 MHz value a side, the same fraction on every node |
+| range | each node 0.771 to 1.225 of its reset-code value at 7.5 MHz (x3's bank, tt), more in the other bands |
+| step | 0.29 to 0.55% of the node at tt, ss and ff and at both crossings, monotonic at every code |
+| count | clk cycles over 256 oscillator periods, after 32 periods of settling |
+| target counts | 1322.6, 1239.9 and 1167.0 for 7.5, 8.0 and 8.5 MHz at 20 MHz, from the fixed ratio 1.9374 |
+| rounding | a trial bit is kept while its count stays at or below the target plus half a code step (2.4 counts) |
+| window | a count below T/1.25 fails, and a count stops and fails at T/0.75 |
+| time | about 1.47 ms at 20 MHz (29,400 cycles), 66 to 74 us a trial |
+
+The switches are scaled with their bit (0.022 um of width per fF, the band switches' product of
+on-resistance and capacitance), so the off-state junction capacitance scales too and the code
+stays monotonic. The steps were measured on x3's bank over all 128 codes at tt, ss and ff and at
+the two crossings (benches/blocks/trimbank.sp, schematic). The smallest step is always the one
+from 63 to 64, where the kit's MIM edge term and the off switches' junctions take about 5% of a
+unit at x3.
+
+### Sequence
+
+1. Hold rst_n low while the supplies come up, then raise it. Every code is at mid-scale.
+2. Run clk at 20 MHz from the crystal reference, within 0.1%, with test low.
+3. Give cal a rising edge. trimmed falls, and the oscillator starts through the sequencer as in
+   test mode, with the band decode following the band under trim.
+4. Each band in turn (7.5, 8.0, then 8.5 MHz) is searched from the MSB, seven counts a band.
+   The whole trim takes about 1.5 ms.
+5. trimmed rises when all three codes are final. The oscillator stops and the filter returns to
+   normal mode, where bw[1:0] selects its band's code.
+
+A count outside its window, an oscillator that does not start, test raised or rst_n lowered ends
+the trim with every code back at 64 and trimmed low, and the sequencer turns the
+negative-resistance cell off before it opens the isolation switches. An oscillator that does not
+start ends the trim 22.7 us after osc_en. cal during test mode is ignored, and test mode runs at
+the present codes, so a tester can read the trimmed cut-off.
+
+clk is the frequency reference and its error goes one for one into the trimmed cut-off. A clock
+error inside the window can't be told from an error of the filter: with clk 20% fast the trim
+ends with trimmed high and the cut-off 20% high. The logic bench checks this case, as well as
+the ones where such an error takes a count out of its window.
+
+### Trimmed cut-off
+
+The trim bench (`trim` in signoff/aaf.toml, benches/trim.py) runs in CI at the worst untrimmed
+point of each corner: tt and slow at 85 C and 3.0 V, fast at 85 C and 3.6 V. It runs the
+transistors' test mode at the reset code, takes the frequency of every code that the logic visits
+as f_osc times C(reset)/C(code) from x3's and n4's banks simulated bit by bit at that corner, lets
+the RTL search the codes in Icarus against a 20 MHz clk, and then runs the transistors' .ac at each
+band's final code. Its rows are fc_trim (tt and slow) and fc_trim_fast, within 3% in each band,
+and trim_step_min and trim_step_max on the bank's steps.
+
+In the CI run of 2eb3018 (schematic, gyrator extracted):
+
+| point | band | untrimmed | code | trimmed |
+|---|---|---|---|---|
+| tt, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -2.62 / -2.60 / -2.64% | 57 / 57 / 57 | -0.13 / +0.06 / +0.23% |
+| slow, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -18.02 / -18.01 / -17.99% | 14 / 17 / 20 | +0.04 / +0.14 / +0.06% |
+| fast, 85 C, 3.6 V | 7.5 / 8.0 / 8.5 MHz | +17.61 / +17.60 / +17.57% | 113 / 110 / 107 | +0.05 / +0.03 / +0.09% |
+
+The steps of the bank there were 0.285 to 0.555% of the node (rows trim_step_min and
+trim_step_max). The fast corner's highest untrimmed point is -40 C and 3.6 V (+17.64%), 0.04
+points above the one that the trim bench runs.
+
+`make trim` runs the transistors at every code that the logic visits, with no frequency taken from
+the bank's sizes, and records the result in "Self-trim on the transistors" (doc/trim.md). Its
+record, from `make trim` of 7bd31d1 at the five worst points of the corners and crossings, trims
+every band from untrimmed errors of -18.2 to +17.9% to within -0.26 to +0.33%, inside our goal of
+1.5%. That revision had 15 fF of wire on each bank's node bus where the present one has 20 fF, and
+1 ns edges into the logic pins' buffers in the trim-mode deck. The five fixed-seed mismatch samples
+that `make trim` also runs at the slow point were not run; the pending list says so.
+
+The error left after a trim is half a code step over the node scale (at most 0.36% in the 7.5 MHz
+band at the lowest scale), one count in about 1,200 (0.08%), the clock's 0.1%, and the test-mode
+ratio's own error at the corner, because the search takes the oscillator for the cut-off. The tm
+bench's oscillation reads about 0.3% low at its step size (see "Test mode" above), so a trim in
+these benches leaves the cut-off about 0.3% higher than the same trim on silicon would.
+
+![Cut-off against the trim code](trim.png)
+
 ## Characteristics
 
 The figures come from the schematic with the gyrator core extracted: every analog block at
@@ -125,7 +218,7 @@ model's cut-off with those transistors, and the logic rows come from the logic's
 its stock flow. signoff writes "schematic" as the view of every row because some cells run from
 their schematics.
 
-Every figure is from `signoff run signoff/aaf.toml` of d8f2090, run through `.ci/run` on a
+Every figure is from `signoff run signoff/aaf.toml` of 2eb3018, run through `.ci/run` on a
 clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
 3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
 common mode at vcm unless the row says otherwise. Mismatch runs use five fixed seeds at each
@@ -136,62 +229,72 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 
 | row | parameter | limit | min | typ | max | view | met |
 |---|---|---|---|---|---|---|---|
-| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -2.57% | -2.48% | -2.24% | schematic | met |
-| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -2.53% | -2.45% | -2.22% | schematic | met |
-| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -2.55% | -2.48% | -2.22% | schematic | met |
-| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -18.0% | -2.50% | 17.7% | schematic | met |
-| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -18.0% | -2.48% | 17.7% | schematic | met |
-| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -17.9% | -2.50% | 17.7% | schematic | met |
-| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.290% | 0.296% | 0.302% | schematic | met |
-| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.277% | 0.283% | 0.288% | schematic | met |
-| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.296% | 0.302% | 0.307% | schematic | met |
-| `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.2 dB | schematic | met |
-| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.7 dB | 35.9 dB | 36.3 dB | schematic | met |
-| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.8 dB | 36.0 dB | 36.4 dB | schematic | met |
-| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.5 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
-| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.8 dBc | -72.1 dBc | -57.6 dBc | schematic | met |
-| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.5 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
-| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.443% | -0.103% | 0.132% | schematic | met |
-| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.574% | -0.182% | 0.108% | schematic | met |
-| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.775% | -0.364% | -0.0599% | schematic | met |
+| `fc_typ_7p5` | cut-off error, 7.5 MHz selected, typical process | -6 to 6% | -2.62% | -2.46% | -2.25% | schematic | met |
+| `fc_typ_8p0` | cut-off error, 8.0 MHz selected, typical process | -6 to 6% | -2.60% | -2.45% | -2.24% | schematic | met |
+| `fc_typ_8p5` | cut-off error, 8.5 MHz selected, typical process | -6 to 6% | -2.64% | -2.48% | -2.25% | schematic | met |
+| `fc_7p5` | cut-off error, 7.5 MHz selected | -20 to 20% | -18.0% | -2.51% | 17.6% | schematic | met |
+| `fc_8p0` | cut-off error, 8.0 MHz selected | -20 to 20% | -18.0% | -2.49% | 17.6% | schematic | met |
+| `fc_8p5` | cut-off error, 8.5 MHz selected | -20 to 20% | -18.0% | -2.53% | 17.6% | schematic | met |
+| `drift_7p5` | cut-off drift from -40 to 85 C, 7.5 MHz selected | at most 5% | 0.316% | 0.325% | 0.333% | schematic | met |
+| `drift_8p0` | cut-off drift from -40 to 85 C, 8.0 MHz selected | at most 5% | 0.306% | 0.314% | 0.322% | schematic | met |
+| `drift_8p5` | cut-off drift from -40 to 85 C, 8.5 MHz selected | at most 5% | 0.332% | 0.340% | 0.349% | schematic | met |
+| `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
+| `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.7 dB | 36.0 dB | 36.3 dB | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.9 dBc | -71.7 dBc | -57.5 dBc | schematic | met |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.331% | 0.0299% | 0.265% | schematic | met |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.452% | -0.0347% | 0.309% | schematic | met |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.634% | -0.206% | 0.0759% | schematic | met |
 | `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
-| `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
+| `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 124 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
 | `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
-| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.90 us | 8.24 us | 9.67 us | schematic | met |
-| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 242 mV | 282 mV | 303 mV | schematic | met |
-| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 66.0 deg | 75.5 deg | 80.7 deg | schematic | met |
-| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 45.8 ns | 59.1 ns | 83.2 ns | schematic | met |
-| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.645% | -0.471% | -0.379% | model | met |
-| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.715% | -0.570% | -0.437% | model | met |
-| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.805% | -0.626% | -0.481% | model | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.23 us | 9.67 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 241 mV | 279 mV | 301 mV | schematic | met |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.2 deg | 73.8 deg | 79.2 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.9 ns | 68.8 ns | 88.4 ns | schematic | met |
+| `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.539% | -0.337% | -0.192% | model | met |
+| `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.583% | -0.404% | -0.232% | model | met |
+| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.663% | -0.446% | -0.262% | model | met |
 | `logic_bench` | failed checks and unknown outputs in the logic bench and its reset test | at most 0 | 0 | 0 | 0 | RTL and gate netlist | met |
-| `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 14.7 ns | 14.7 ns | 14.7 ns | routed, stock flow | met |
-| `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.113 ns | 0.113 ns | 0.113 ns | routed, stock flow | met |
+| `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 13.4 ns | 13.4 ns | 13.4 ns | routed, stock flow | met |
+| `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.119 ns | 0.119 ns | 0.119 ns | routed, stock flow | met |
 | `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
-| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -19.1% | -2.06% | 18.0% | schematic | met |
-| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.65% | -2.06% | -1.87% | schematic | met |
-| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -19.1% | -2.05% | 18.0% | schematic | met |
-| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.65% | -2.05% | -1.86% | schematic | met |
-| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | -19.1% | -2.03% | 18.1% | schematic | met |
-| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.64% | -2.03% | -1.82% | schematic | met |
-| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.7% | schematic | met |
-| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -2.32% | -2.26% | -2.20% | schematic | met |
-| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.7% | schematic | met |
-| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -2.29% | -2.24% | -2.18% | schematic | met |
-| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -17.9% | -2.23% | 17.7% | schematic | met |
-| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -2.30% | -2.23% | -2.17% | schematic | met |
-| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.8% | schematic | met |
-| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -2.39% | -2.26% | -2.13% | schematic | met |
-| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.8% | schematic | met |
-| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -2.37% | -2.24% | -2.10% | schematic | met |
-| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.24% | 17.9% | schematic | met |
-| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.39% | -2.24% | -2.08% | schematic | met |
-| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.413% | -0.252% | 0.267% | schematic | met |
-| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.551% | -0.309% | 0.249% | schematic | met |
-| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.798% | -0.547% | 0.0615% | schematic | met |
+| `fc_trim_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | -0.127% | -0.127% | 0.0357% | schematic | met |
+| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0528% |  | 0.0528% | schematic | met |
+| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0577% | 0.0577% | 0.138% | schematic | met |
+| `fc_trim_fast_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0254% |  | 0.0254% | schematic | met |
+| `fc_trim_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0572% | 0.233% | 0.233% | schematic | met |
+| `fc_trim_fast_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0891% |  | 0.0891% | schematic | met |
+| `trim_step_min` | smallest step of the trim code, in % of the node (monotonic code) | at least 0% | 0.288% | 0.288% | 0.290% | schematic | met |
+| `trim_step_min_fast` | smallest step of the trim code, in % of the node (monotonic code) | at least 0% | 0.285% |  | 0.285% | schematic | met |
+| `trim_step_max` | largest step of the trim code, in % of the node | at most 0.8% | 0.552% | 0.552% | 0.555% | schematic | met |
+| `trim_step_max_fast` | largest step of the trim code, in % of the node | at most 0.8% | 0.548% |  | 0.548% | schematic | met |
+| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.253% | -0.115% | 0.381% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.373% | -0.153% | 0.382% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.589% | -0.372% | 0.197% | schematic | met |
+| `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
+| `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.47% | -2.78% | -2.09% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.49% | -2.78% | -2.08% | schematic | met |
+| `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.82% | 17.7% | schematic | met |
+| `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.49% | -2.82% | -2.08% | schematic | met |
+| `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
+| `fc_typ_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 7.5 MHz selected | -6 to 6% | -2.33% | -2.27% | -2.21% | schematic | met |
+| `fc_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm, 8.0 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.6% | schematic | met |
+| `fc_typ_cm_offset_8p0` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.0 MHz selected | -6 to 6% | -2.32% | -2.26% | -2.20% | schematic | met |
+| `fc_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm, 8.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.6% | schematic | met |
+| `fc_typ_cm_offset_8p5` | cut-off error with the input common mode 100 mV off vcm at typical process, 8.5 MHz selected | -6 to 6% | -2.34% | -2.27% | -2.21% | schematic | met |
+| `fc_load_7p5` | cut-off error at 0.9 and 1.1 pF load, 7.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.8% | schematic | met |
+| `fc_typ_load_7p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 7.5 MHz selected | -6 to 6% | -2.40% | -2.27% | -2.14% | schematic | met |
+| `fc_load_8p0` | cut-off error at 0.9 and 1.1 pF load, 8.0 MHz selected | -20 to 20% | -17.9% | -2.26% | 17.8% | schematic | met |
+| `fc_typ_load_8p0` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.0 MHz selected | -6 to 6% | -2.39% | -2.26% | -2.13% | schematic | met |
+| `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
+| `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.42% | -2.27% | -2.12% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of d8f2090).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 2eb3018).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -201,22 +304,23 @@ layout where every cell ran from its extracted layout.
 
 <!-- characteristics: end -->
 
-The tightest margins of this run, with the limit: cut-off at every corner 2.0 points (-17.99%,
-slow, 85 C, 3.0 V), with mismatch 0.87 points (-19.13%, slow sample 1), at tt 3.4 points
-(-2.57%, 85 C, 3.0 V) and with tt mismatch 2.35 points (-3.65%, sample 1); attenuation 5.7 dB;
-HD3 18.6 dB (-58.6 dBc) and with mismatch 17.6 dB; test-mode error 2.2 points (-0.77%);
-amplitude 192 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
-settling of the rail 40 us; phase margin 21 deg (66.0 deg at fast, -40 C, 3.0 V); common-mode
-settling 417 ns; drift 4.7 points; the model 2.2 points (-0.80%); hold slack 0.11 ns.
+The tightest margins of this run, with the limit: cut-off at every corner 1.98 points (-18.02%,
+slow, 85 C, 3.0 V), with mismatch 1.08 points (-18.92%, slow sample 1), at tt 3.36 points
+(-2.64%, 85 C, 3.0 V) and with tt mismatch 2.51 points (-3.49%, sample 1); attenuation 5.6 dB;
+HD3 18.6 dB (-58.6 dBc) and with mismatch 17.5 dB; test-mode error 2.37 points (-0.63%);
+amplitude 191 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
+settling of the rail 40 us; phase margin 19 deg (64.2 deg at fast, -40 C, 3.0 V); common-mode
+settling 412 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.77 points
+(+0.23%, tt, 8.5 MHz); hold slack 0.12 ns.
 
-The cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.7% over the
-corners, and -18.2% to +18.0% at the crossings (below). The nodes are sized to put the typical about
-2.2% low, which balances the two crossings; the slow corner and the crossing of ff transistors
-with slow passives then leave about 2 points for mismatch, where 3 sigma of the cut-off is about
-2.5 to 2.7 points (the five samples' standard deviation is 0.83 to 0.91% at each corner in
-this run). The five fixed-seed samples of each
-corner stay inside 20%, by 0.87 points at the worst, and at the crossings by 0.65 points. This stands in the pending list as
-fc_corner_margin.
+The untrimmed cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.6%
+over the corners, and -18.2% to +18.0% at the crossings (below). The nodes are sized to put the
+typical about 2.3% low, which balances the two crossings; the slow corner and the crossing of ff
+transistors with slow passives then leave about 2 points for mismatch, where 3 sigma of the
+cut-off is about 2.5 to 2.7 points. The five fixed-seed samples of each corner stay inside 20%, by
+1.08 points at the worst, and at the crossings by 0.65 points (d8f2090). This stands in the
+pending list as fc_corner_margin. The self-trim takes every band within 0.25% at the three trim
+bench points of this run.
 
 Every run of this sign-off gave a figure: every mismatch sample and every test-mode point
 simulated.
@@ -227,17 +331,18 @@ The plot is written by `scripts/plot_testmode.py` (`make datasheet`) from the tm
 sign-off run, with the estimate taken as f_osc x 1.9374.
 
 Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends,
-0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.39 to -2.08% over the three bands,
-and the test-mode error at every corner -0.80 to +0.27%.
+0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.43 to -2.12% over the three bands,
+and the test-mode error at every corner -0.59 to +0.38%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
 fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
 a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
-1.8 percentage points (-3.65 to -1.82%), at slow -19.13 to -17.26% and at fast +16.12 to +18.06%.
+1.4 percentage points (-3.49 to -2.08%), at slow down to -18.92% and at fast up to +17.71%.
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of d8f2090, schematic with the gyrator extracted, not part of CI). The cut-off reads
+crossings` of d8f2090, schematic with the gyrator extracted, not part of CI, before the trim bank;
+it was not run again on the present circuit). The cut-off reads
 +17.94 to +18.04% with ss transistors and fast passives and -18.21 to -18.03% with ff transistors
 and slow passives, and with the five mismatch samples +16.14 to +18.70% and -19.35 to -17.47%,
 inside 20% by 0.65 percentage points at the worst (ff with slow passives, sample 1). Every run
@@ -281,7 +386,7 @@ vcm through gcm.
 
 The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block deck, the model's
 .ac and the whole filter's .ac at the same corner in every run, and compares their cut-offs.
-In the CI run of d8f2090 the model's cut-off lies -0.81 to -0.38% from the transistors' over
+In the CI run of 2eb3018 the model's cut-off lies -0.66 to -0.19% from the transistors' over
 every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
 at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of cc5b8ae) gave -0.58 to -0.24%.
@@ -302,37 +407,62 @@ HD3 curve is pessimistic.
 
 ## Control logic
 
-aaf_ctrl is synthesised to the kit's standard cells for the transistor-level benches and placed
-and routed by the kit's stock OpenROAD flow (flow/). The logic's testbench (tests/logic) drives aaf_ctrl around a
-behavioural model of the isolation switches, the negative-resistance cell, the kick and the
-oscillator, and flags any state that could harm the filter, such as the cell on while the switches
-are open. It checks every band code and the whole sequence with its cycle counts at 50 MHz, and
-lowers test and rst_n at every stage with the clock running and stopped. The reset test powers up
-six copies with the clock low, high or unknown and fails on any unknown output from the reset on.
-Both run on the RTL and on the synthesised gate netlist, and in the CI run of d8f2090 they
-counted no failure.
+aaf_ctrl holds the sequencer (aaf_seq) and the self-trim (aaf_trim). It is placed and routed by
+the kit's stock OpenROAD flow (flow/). The sequencer is the logic that acts in the transistor-level
+runs, so its synthesised netlist of the kit's standard cells is part of every whole-filter bench.
+The trim lasts about a millisecond, far beyond any transistor run, so in those benches its outputs
+(the code and the oscillator's release) are driven like the other logic pins, from kit buffers at
+the reset code, and the trim itself runs in Icarus.
+
+The logic's testbench (tests/logic) drives aaf_ctrl around a behavioural model of the isolation
+switches, the negative-resistance cell, the kick and an oscillator whose frequency follows the
+code as the trim bank sets it. It flags any state that could harm the filter, such as the cell on
+while the switches are open, and checks every band code and the whole sequence with its cycle
+counts at 50 MHz, lowering test and rst_n at every stage with the clock running and stopped. For
+the trim it checks the codes reached and trimmed in five trims where the bands see untrimmed
+errors of -22, -10, 0, +10 and +22% in differing orders (every band within 0.4% of its target,
+0.24% at the worst), clk 20% fast and 20% slow, each band's count window about 2.5% beyond both
+ends, an oscillator that never starts, rst_n low and test raised during a trim, cal during test
+mode and a change of bw after a trim. The reset test powers up copies with the clock low, high or
+unknown, test low or high and rst_n low, and fails on any unknown output, code and trimmed among
+them. Both run on the RTL and on the synthesised gate netlist, and in the CI run of 2eb3018 they counted no
+failure.
 
 The stock flow (flow/README.md) times the block at 50 MHz with a 5% derate at the slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) Liberty corners. In the same run it routed with no violation, with
-a worst setup slack of 14.7 ns and a worst hold slack of 0.11 ns, after the flow's hold repair to a
-0.1 ns margin.
+125 C) and fast (1.32 V, -40 C) Liberty corners. The block holds 66 flops in the same 100 um
+core as before, and its clock tree is buffered every 20 um to keep the root within its fanout
+limit (failure note "Clock tree root over its fanout limit with the trim logic"). In the same run it routed with no
+violation, with a worst setup slack of 13.4 ns and a worst hold slack of 0.12 ns, after the
+flow's hold repair to a 0.1 ns margin.
 
 | planted fault | what it does | caught by |
 |---|---|---|
 | tuneamp_inputs_swapped | the tuning amplifier's inputs swapped | row startup |
-| capbank_plate_open | the n-side plate of x3's capacitor bank on a misspelt net in aaf_core, the capbank cell intact | row model_8p5 (the model reads +33.2 to +34.1% against the transistors, whose cut-off falls to about 6.16 MHz at tt) |
+| capbank_plate_open | the n pin of x3's capacitor bank on a misspelt net in aaf_core, the capbank cell intact | row model_8p5 (the transistors' cut-off falls from about 8.3 to 7.1 MHz at tt, because bit 6 of the trim bank still grounds the loose net, and the model reads about +16% against them) |
 | sequencer_order | the negative-resistance cell enabled four cycles before the isolation switches close | row logic_bench |
+| trim_search_sign | the trim's search keeps a trial bit on the wrong side of its count limit | row logic_bench |
 | gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
 
-All four were caught in the CI run of d8f2090.
+All five were caught in the CI run of 2eb3018.
 
 ## Open items
 
 These stand in `signoff/pending` with their reasons and attempts:
 
-- fc_corner_margin: the corners and crossings leave about 2 points of the 20% for mismatch, where
-  3 sigma is about 2.7 points; the five fixed-seed samples of every corner stay inside 20%, by
-  0.87 points at the worst, and by 0.65 points at the crossings (above).
+- fc_corner_margin: untrimmed, the corners and crossings leave about 2 points of the 20% for
+  mismatch, where 3 sigma is about 2.7 points; the five fixed-seed samples of every corner stay
+  inside 20%, by 0.87 points at the worst, and by 0.65 points at the crossings (CI run of d8f2090
+  and `make crossings` of d8f2090, before the trim bank). The self-trim takes the cut-off within
+  3%, and the untrimmed rows are judged at the reset code.
+- ci_time: the clean-clone CI run of 2eb3018 took 2650 s on 8 cores, over the 30 minutes aimed
+  at. Every whole-filter run is about 50 to 70% slower than before the trim bank, and the trim bench
+  adds three runs of about 470 CPU-seconds.
+- trim_record_mismatch: the five fixed-seed mismatch samples of `make trim` at the slow point were
+  not run, and the record holds the five worst points of the corners and crossings only.
+- power_down: the power-down mode is not built yet, nor the power-down part of design review case
+  20.
 
 Not in the pending list, because no row judges it: the model's HD3 reads about 12 dB above the
-transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'").
+transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'"), and
+`make crossings` was not run again on the circuit with the trim bank, so "Crossings of transistor
+and passive corners" still holds the figures of d8f2090.
