@@ -39,8 +39,8 @@ tout. The self-trim runs the same oscillator with test low and counts it through
 
 The figures come from the schematic with the gyrator core extracted: the two gyrators (L3 and L5)
 from their drawn layout, every other analog block at transistor level with estimated wire loads,
-and the control logic as its synthesised standard-cell netlist at transistor level, its pins
-driven by kit buffers. The model rows compare the Verilog-A model's cut-off with those
+and the control logic's sequencer as its synthesised standard-cell netlist at transistor level,
+its pins and the trim logic's outputs (held at the reset code) driven by kit buffers. The model rows compare the Verilog-A model's cut-off with those
 transistors, and the logic rows come from the logic's testbench and its stock OpenROAD flow. The
 table below is from `signoff run signoff/aaf.toml` of 2eb3018, run through `.ci/run` on a clean
 clone: SIGNOFF PASS, with every row met at every point and every mismatch sample, all four of its

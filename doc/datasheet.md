@@ -211,9 +211,10 @@ these benches leaves the cut-off about 0.3% higher than the same trim on silicon
 
 The figures come from the schematic with the gyrator core extracted: every analog block at
 transistor level, the gyrators (L3 and L5) from their drawn layout with the parasitics that
-extraction finds, the other blocks with estimated wire loads, and the control logic as its
-synthesised netlist of the kit's standard cells at transistor level, its pins driven by
-sg13g2_buf_1 cells as the receiver's own logic would drive them. The model rows compare the
+extraction finds, the other blocks with estimated wire loads, and the control logic's sequencer
+as its synthesised netlist of the kit's standard cells at transistor level, its pins and the trim
+logic's outputs (held at the reset code outside the trim bench) driven by sg13g2_buf_1 cells as
+the receiver's own logic would drive them. The model rows compare the
 model's cut-off with those transistors, and the logic rows come from the logic's testbench and
 its stock flow. signoff writes "schematic" as the view of every row because some cells run from
 their schematics.
