@@ -48,7 +48,7 @@ planted faults caught, and `signoff run signoff/gyrator.toml` at SIGNOFF PASS wi
 untrimmed rows are taken at the trim's reset code, and the fc_trim rows after a trim at each
 corner's worst untrimmed point. The whole of CI took 2650 s on 8 cores, over the 30 minutes aimed
 at, which stands in `signoff/pending` as ci_time with the margin that the corners leave for
-mismatch, the mismatch samples of `make trim`, and the power-down mode that is not built yet. The
+mismatch, the record of `make trim`, and the power-down mode that is not built yet. The
 datasheet gives the conditions, the margins and the records that are not part of CI.
 
 <!-- characteristics: begin -->

@@ -197,7 +197,11 @@ record, from `make trim` of 7bd31d1 at the five worst points of the corners and 
 every band from untrimmed errors of -18.2 to +17.9% to within -0.26 to +0.33%, inside our goal of
 1.5%. That revision had 15 fF of wire on each bank's node bus where the present one has 20 fF, and
 1 ns edges into the logic pins' buffers in the trim-mode deck. The five fixed-seed mismatch samples
-that `make trim` also runs at the slow point were not run; the pending list says so.
+at the slow point ran later on their own (`make trim-slow-mismatch` of 7a97afc, recorded in
+doc/trim_mismatch.md): samples 2, 4 and 5 trim every band within -0.17 to +0.94%, and samples 1
+and 3 gave no figure, because a trim-mode transient stopped on a clock edge (failure note
+"Test-mode run stops on a clock edge with kit buffers on the logic pins"). The pending list says
+so.
 
 The error left after a trim is half a code step over the node scale (at most 0.36% in the 7.5 MHz
 band at the lowest scale), one count in about 1,200 (0.08%), the clock's 0.1%, and the test-mode
@@ -458,8 +462,8 @@ These stand in `signoff/pending` with their reasons and attempts:
 - ci_time: the clean-clone CI run of 2eb3018 took 2650 s on 8 cores, over the 30 minutes aimed
   at. Every whole-filter run is about 50 to 70% slower than before the trim bank, and the trim bench
   adds three runs of about 470 CPU-seconds.
-- trim_record_mismatch: the five fixed-seed mismatch samples of `make trim` at the slow point were
-  not run, and the record holds the five worst points of the corners and crossings only.
+- trim_record: `make trim` was not run whole on one revision, and two of its five mismatch
+  samples gave no figure (above).
 - power_down: the power-down mode is not built yet, nor the power-down part of design review case
   20.
 

@@ -35,3 +35,8 @@ first 450 ns at tt with 0.9 and 1.1 pF at the clock edge at 350 ns, while the 2 
 took all 18 points of the grid through the first 450 ns. The tm deck (and make trim's trim_tm
 deck) now gives the kit buffers' inputs 2 ns edges. The pins still carry the buffers' own edges,
 and the other benches keep 1 ns.
+
+With the 2 ns edges, two of the five fixed-seed mismatch samples of `make trim-slow-mismatch` of
+7a97afc still stopped in a trim-mode transient on a clock edge (375.6 ns, xbuftest.net1, and
+100.9 ns, vcm). They are recorded as failures in doc/trim_mismatch.md and stand in the pending
+list; they were not traced further.
