@@ -138,12 +138,14 @@ and the noise do not move with the code.
 | target counts | 1322.6, 1239.9 and 1167.0 for 7.5, 8.0 and 8.5 MHz at 20 MHz, from the fixed ratio 1.9374 |
 | rounding | a trial bit is kept while its count stays at or below the target plus half a code step (2.4 counts) |
 | window | a count below T/1.25 fails, and a count stops and fails at T/0.75 |
-| time | about 1.47 ms at 20 MHz (29,400 cycles), 66 to 74 us a trial |
+| time | about 1.47 ms at 20 MHz (29,400 cycles), 66 to 74 us a trial (logic bench, RTL) |
 
 The switches are scaled with their bit (0.022 um of width per fF, the band switches' product of
 on-resistance and capacitance), so the off-state junction capacitance scales too and the code
 stays monotonic. The steps were measured on x3's bank over all 128 codes at tt, ss and ff and at
-the two crossings (benches/blocks/trimbank.sp, schematic). The smallest step is always the one
+the two crossings (benches/blocks/trimbank.sp, schematic, run outside CI on the bank of bf733e5,
+which is the present bank less 5 fF of node-bus wire). The trim bench's own step rows gave 0.285
+to 0.555% in the CI run of 2eb3018. The smallest step is always the one
 from 63 to 64, where the kit's MIM edge term and the off switches' junctions take about 5% of a
 unit at x3.
 
