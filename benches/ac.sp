@@ -10,6 +10,14 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
+* Each ac finds its operating point by the configuration's transient from rest, here at reltol
+* 1e-3 and 10 ns steps for 3 us in place of 1e-4, 5 ns and 4 us: about 1,100 Newton iterations in
+* place of 2,600. A small-signal sweep uses no tolerance of its own. Rerun on the 41 points of this
+* bench from the CI run of 2eb3018, every cut-off moved by 0.00013% or less and every response by
+* 3e-4 dB or less. At reltol 1e-4, steps of 10 ns lose the point at fast, -40 C, 3.0 V.
+option reltol=1e-3
+optran 0 0 0 10n 3u 0
+
 * bw 0 selects 7.5 MHz, 1 selects 8.0, 2 selects 8.5
 * Each ac finds its own operating point. keepopinfo keeps the first one, to print the rail, the
 * common-mode reference and the mixer's common mode.

@@ -28,7 +28,17 @@ in6n 0 outn pwl(0 0 {cm_delay} 0 {cm_delay+1n} {node_step})
 
 .control
 set num_threads=1
+
+* The operating point at reltol 1e-3 and 10 ns steps for 3 us, as in the ac bench, where the
+* reasons and the comparison stand; the transient stops after its first step, and runs on at the
+* configuration's reltol of 1e-4.
+option reltol=1e-3
+optran 0 0 0 10n 3u 0
+stop when time > 0
 run
+delete all
+option reltol=1e-4
+resume
 wrdata cmstep_nodes.txt (v(xdut.xbody.xcore.x1p)+v(xdut.xbody.xcore.x1n))/2 (v(xdut.xbody.xcore.n2p)+v(xdut.xbody.xcore.n2n))/2 (v(xdut.xbody.xcore.x3p)+v(xdut.xbody.xcore.x3n))/2 (v(xdut.xbody.n4p)+v(xdut.xbody.n4n))/2 (v(xdut.xbody.xcore.x5p)+v(xdut.xbody.xcore.x5n))/2 (v(outp)+v(outn))/2
 .endc
 

@@ -8,6 +8,11 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 
 .control
 set num_threads=1
+
+* The operating point at reltol 1e-3 and 10 ns steps for 3 us, as in the ac bench, where the
+* reasons and the comparison stand.
+option reltol=1e-3
+optran 0 0 0 10n 3u 0
 let logic_high = @vvddd[dc]
 
 foreach temperature -40 27 85

@@ -48,17 +48,21 @@ set num_threads=1
 set wr_singlescale
 option numdgt=8
 
-* The transient operating point runs for 3 us here in place of the configuration's 10 us. These
-* blocks hold no logic, and the parameters agreed with the 10 us ones within 1e-5 at tt and at
-* the slow and fast corners' -40 C, 3.0 V and 85 C, 3.6 V points.
+* The transient operating point runs for 3 us in 10 ns steps here, in place of the
+* configuration's 4 us and 5 ns. These blocks hold no logic; at reltol 1e-4 the parameters agreed
+* with those of a 10 us point within 1e-5 at tt and at the slow and fast corners' -40 C, 3.0 V and
+* 85 C, 3.6 V points. At reltol 1e-3, as in the ac bench, they matched the CI run of 2eb3018 to
+* six digits at the model bench's four tt points. The ac run's own point is kept and printed.
+option reltol=1e-3
 optran 0 0 0 10n 3u 0
+option keepopinfo
 
 * Admittances at 8 MHz. A driven probe's i() is the current into the block, negated.
-op
-print v(vt) v(vcm)
 ac lin 1 8meg 8meg
 wrdata model_y.txt i(vgip) i(vgop) i(vgon) i(vop) i(vga) i(vgb) i(vgx) i(vis) i(vtm)
 wrdata model_banks.txt i(vcb_x1_8p5) i(vcb_n2_8p5) i(vcb_x3_8p5) i(vcb_n4_8p5) i(vcb_x5_8p5) i(vcb_n6_8p5) i(vcb_x1_8p0) i(vcb_n2_8p0) i(vcb_x3_8p0) i(vcb_n4_8p0) i(vcb_x5_8p0) i(vcb_n6_8p0) i(vcb_x1_7p5) i(vcb_n2_7p5) i(vcb_x3_7p5) i(vcb_n4_7p5) i(vcb_x5_7p5) i(vcb_n6_7p5)
+setplot previous
+print v(vt) v(vcm)
 .endc
 
 .end

@@ -12,6 +12,11 @@ xbody vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code
 
 .control
 set num_threads=1
+
+* The operating point at reltol 1e-3 and 10 ns steps for 3 us, as in the ac bench, where the
+* reasons and the comparison stand.
+option reltol=1e-3
+optran 0 0 0 10n 3u 0
 ac dec 40 1k 1g
 let loop = -v(amp)/v(gate)
 let loop_db = db(loop)

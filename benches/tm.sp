@@ -22,6 +22,11 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
+* Every operating point here (the three ac runs' and the transient's) at reltol 1e-3 and 10 ns
+* steps for 3 us, as in the ac bench, where the reasons and the comparison stand.
+option reltol=1e-3
+optran 0 0 0 10n 3u 0
+
 * cut-off of each band in normal mode, ending on 8.0 MHz for the transient
 alter vbw1 dc = 0
 alter vbw0 dc = 0
@@ -43,9 +48,15 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * charge tolerance of 30 fC, at a third of the cost, with the truncation-error factor at 1 in
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
-* four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
-stop when time > 450n
+* four of the 18 points; with 1, at two; with 1 and the present squarer, at none. The transient
+* stops after its first step, which follows its operating point, to take the configuration's
+* reltol of 1e-4.
+stop when time > 0
 run
+delete all
+option reltol=1e-4
+stop when time > 450n
+resume
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

@@ -12,9 +12,10 @@
 set num_threads=1
 option numdgt=8
 
-* as in the model bench's block deck: no logic here, so 3 us of transient operating point
+* as in the model bench's block deck: no logic here, so 3 us of transient operating point in
+* 10 ns steps at reltol 1e-3, found once, by the ac run
+option reltol=1e-3
 optran 0 0 0 10n 3u 0
-op
 ac lin 1 8meg 8meg
 
 * Every probe drives 0.5 V a side, so a side's capacitance is twice the current over omega.
