@@ -22,8 +22,11 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* Every operating point here (the three ac runs' and the transient's) at reltol 1e-3 and 10 ns
-* steps for 3 us, as in the ac bench, where the reasons and the comparison stand.
+* The three ac runs' operating points at reltol 1e-3 and 10 ns steps for 3 us, as in the ac bench,
+* where the reasons and the comparison stand. The transient's own point is found as the
+* configuration sets (reltol 1e-4, 5 ns steps for 4 us): from the cheaper point the run at tt,
+* -40 C, 3.6 V stopped on the clock edge at 200 ns (failure note "Test-mode run stops on a clock
+* edge with kit buffers on the logic pins").
 option reltol=1e-3
 optran 0 0 0 10n 3u 0
 
@@ -48,15 +51,11 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * charge tolerance of 30 fC, at a third of the cost, with the truncation-error factor at 1 in
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
-* four of the 18 points; with 1, at two; with 1 and the present squarer, at none. The transient
-* stops after its first step, which follows its operating point, to take the configuration's
-* reltol of 1e-4.
-stop when time > 0
-run
-delete all
+* four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
 option reltol=1e-4
+optran 0 0 0 5n 4u 0
 stop when time > 450n
-resume
+run
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

@@ -22,16 +22,9 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The operating point at reltol 1e-3 and 10 ns steps for 3 us, as in the ac and tm benches; the
-* transient stops after its first step and runs on at the configuration's reltol of 1e-4.
-option reltol=1e-3
-optran 0 0 0 10n 3u 0
-stop when time > 0
-run
-delete all
-option reltol=1e-4
+* The transient's operating point as the configuration sets it, as in the tm bench.
 stop when time > 450n
-resume
+run
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

@@ -10,7 +10,7 @@ TRIM_RUNS := $(TRIM_CORNERS:%=trim-%) trim-slow-mismatch
 # fixed-seed mismatch samples.
 TRIM_AT_tt := --at temp=85 --at vdd=3.0
 TRIM_AT_slow := --at temp=85 --at vdd=3.0
-TRIM_AT_fast := --at temp=85 --at vdd=3.6
+TRIM_AT_fast := --at temp=-40 --at vdd=3.6
 TRIM_AT_ss_fast_passives := --at temp=85 --at vdd=3.6
 TRIM_AT_ff_slow_passives := --at temp=85 --at vdd=3.0
 TRIM_FIXED := --at cload=1p --at cm_offset=0

@@ -40,3 +40,20 @@ With the 2 ns edges, two of the five fixed-seed mismatch samples of `make trim-s
 7a97afc still stopped in a trim-mode transient on a clock edge (375.6 ns, xbuftest.net1, and
 100.9 ns, vcm). They are recorded as failures in doc/trim_mismatch.md and stand in the pending
 list; they were not traced further.
+
+The stop came back once more when every bench took its operating point at reltol 1e-3 and 10 ns
+steps for 3 us, to shorten CI. The clean-clone CI run of ba4e28c, where the tm bench's transient
+also started from such a point, stopped the tm run at tt, -40 C, 3.6 V at 200.50 ns, 0.50 ns into
+the clock edge at 200 ns ("trouble with node xbuftest.net1"); its other 17 points and every other
+run went through. A copy of the run that skips the three ac runs and sets the band pins as they
+leave them stops at the same time, in 35 CPU-seconds. On copies of it, changing one setting from
+the transient's start on: a node tolerance of 10 uV in place of 1 uV moved the stop to the clock
+edge at 350 ns ("trouble with node vcm"); an absolute current tolerance of 100 pA in place of 1 pA
+ran through to 450 ns; 50 Newton iterations a step in place of 10 and a relative pivot threshold
+of 0.1 each stopped at the same point with the same iteration count, so ngspice may not take
+those two up in a stopped run, and they say nothing. The absolute tolerance points to a current of
+picoamperes that does not settle within its tolerance, in a step that moves no node by more than
+millivolts. The device that carries it was not found: ngspice's message names a node only. The transient of the tm bench (and of make trim's
+trim_tm deck) starts again from the operating point that the configuration sets (reltol 1e-4,
+5 ns steps for 4 us), with which every one of the 18 points of the clean-clone CI run of 2eb3018
+went through; only its three ac runs keep the cheaper point.
