@@ -51,11 +51,19 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * charge tolerance of 30 fC, at a third of the cost, with the truncation-error factor at 1 in
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
-* four of the 18 points; with 1, at two; with 1 and the present squarer, at none.
+* four of the 18 points; with 1, at two; with 1 and the present squarer, at none. From the first
+* step after the operating point, currents settle to 100 pA in place of 1 pA: the clock's edges
+* hold the clock net and the flops' gates within a millivolt of ground, where a current tolerance
+* of 1 pA stopped runs on a clock edge with no node or current running away (failure note "Test-mode
+* run stops on a clock edge with kit buffers on the logic pins").
 option reltol=1e-4
 optran 0 0 0 5n 4u 0
-stop when time > 450n
+stop when time > 0
 run
+delete all
+option abstol=1e-10
+stop when time > 450n
+resume
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

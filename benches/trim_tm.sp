@@ -22,9 +22,14 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The transient's operating point as the configuration sets it, as in the tm bench.
-stop when time > 450n
+* The transient's operating point as the configuration sets it, and currents settled to 100 pA
+* from the first step after it, as in the tm bench.
+stop when time > 0
 run
+delete all
+option abstol=1e-10
+stop when time > 450n
+resume
 delete all
 option reltol=1e-3 chgtol=3e-14 trtol=1
 

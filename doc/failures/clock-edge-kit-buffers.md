@@ -57,3 +57,20 @@ millivolts. The device that carries it was not found: ngspice's message names a 
 trim_tm deck) starts again from the operating point that the configuration sets (reltol 1e-4,
 5 ns steps for 4 us), with which every one of the 18 points of the clean-clone CI run of 2eb3018
 went through; only its three ac runs keep the cheaper point.
+
+`make trim` of 6bfbb34, with the transient's operating point as the configuration sets it, still
+stopped the trim-mode transients of mismatch samples 1 and 3 at the slow point on clock edges
+(samples 1 at 151.5, 251.2 and 375.6 ns, sample 3 at 100.9 ns), as in `make trim-slow-mismatch`
+of 7a97afc. A copy of sample 3's run at codes 64, 14 and 64 stops at 100.94 ns in about a minute.
+All nodes saved up to the stop show the clock buffer's input at 0.51 V on its 2 ns ramp, the
+buffer's inner node at 1.054 V just starting to fall, and the clock net with the internal gate
+nodes of the nine flops' clock inputs pulled 0.14 mV below ground through the output stage's
+gate-drain capacitance; no node has moved further than that, and nothing runs away. There every
+node's tolerance is the 1 uV floor and every current's the 1 pA floor. From the first step after
+the operating point, a node floor of 1 mV ran the copy through to 450 ns, and so did a current
+floor of 100 pA; so did the current floor on sample 1's two failing runs and on the tm copy at
+tt, -40 C, 3.6 V above. The stop is the convergence test failing at its floors on a net that
+the clock edge holds at ground, not a device whose current diverges. The tm and trim_tm decks now
+settle currents to 100 pA from the first step after the operating point (the node floor stays 1
+uV); the operating point itself is found as before.
+
