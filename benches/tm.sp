@@ -22,11 +22,8 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The three ac runs' operating points at reltol 1e-3 and 10 ns steps for 3 us, as in the ac bench,
-* where the reasons and the comparison stand. The transient's own point is found as the
-* configuration sets (reltol 1e-4, 5 ns steps for 4 us): from the cheaper point the run at tt,
-* -40 C, 3.6 V stopped on the clock edge at 200 ns (failure note "Test-mode run stops on a clock
-* edge with kit buffers on the logic pins").
+* Every operating point here (the three ac runs' and the transient's) at reltol 1e-3 and 10 ns
+* steps for 3 us, as in the ac bench, where the reasons and the comparison stand.
 option reltol=1e-3
 optran 0 0 0 10n 3u 0
 
@@ -52,16 +49,15 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
 * four of the 18 points; with 1, at two; with 1 and the present squarer, at none. From the first
-* step after the operating point, currents settle to 100 pA in place of 1 pA: the clock's edges
-* hold the clock net and the flops' gates within a millivolt of ground, where a current tolerance
-* of 1 pA stopped runs on a clock edge with no node or current running away (failure note "Test-mode
-* run stops on a clock edge with kit buffers on the logic pins").
-option reltol=1e-4
-optran 0 0 0 5n 4u 0
+* step after the operating point, the configuration's reltol of 1e-4 and currents settled to
+* 100 pA in place of 1 pA: the clock's edges hold the clock net and the flops' gates within a
+* millivolt of ground, where a current tolerance of 1 pA stopped runs on a clock edge with no
+* node or current running away (failure note "Test-mode run stops on a clock edge with kit
+* buffers on the logic pins").
 stop when time > 0
 run
 delete all
-option abstol=1e-10
+option reltol=1e-4 abstol=1e-10
 stop when time > 450n
 resume
 delete all
