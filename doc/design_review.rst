@@ -212,9 +212,10 @@ review of the plan for the self-trim and the power-down mode cases 18 to 22.
        final code. It runs at each corner's worst untrimmed point only. The transistors at every
        visited code are ``make trim``.
      - rows fc_trim and fc_trim_fast in every band; .ci/run prints its elapsed time and each
-       bench's time (the trim bench took 1,405 CPU-seconds in the clean-clone CI run of 2eb3018,
-       whose whole run took 2650 s, over the 30 minutes aimed at, with every whole-filter run 50
-       to 70% slower with the trim bank; pending row ci_time); the record "Self-trim on the
+       bench's time (the trim bench took 951 CPU-seconds in the clean-clone CI run of 23c21c9,
+       whose whole run took 1692 s, after every whole-filter bench came to find its operating
+       points at reltol 1e-3 in 10 ns steps for 3 us; the run of 2eb3018, with the
+       configuration's 1e-4, 5 ns and 4 us, took 2650 s); the record "Self-trim on the
        transistors" from ``make trim``
    * - 19
      - No frequency reference. The target counts assume one clk frequency while clk may run up

@@ -145,7 +145,7 @@ on-resistance and capacitance), so the off-state junction capacitance scales too
 stays monotonic. The steps were measured on x3's bank over all 128 codes at tt, ss and ff and at
 the two crossings (benches/blocks/trimbank.sp, schematic, run outside CI on the bank of bf733e5,
 which is the present bank less 5 fF of node-bus wire). The trim bench's own step rows gave 0.285
-to 0.555% in the CI run of 2eb3018. The smallest step is always the one
+to 0.555% in the CI run of 23c21c9. The smallest step is always the one
 from 63 to 64, where the kit's MIM edge term and the off switches' junctions take about 5% of a
 unit at x3.
 
@@ -174,36 +174,36 @@ the ones where such an error takes a count out of its window.
 ### Trimmed cut-off
 
 The trim bench (`trim` in signoff/aaf.toml, benches/trim.py) runs in CI at the worst untrimmed
-point of each corner: tt and slow at 85 C and 3.0 V, fast at 85 C and 3.6 V. It runs the
+point of each corner: tt and slow at 85 C and 3.0 V, fast at -40 C and 3.6 V. It runs the
 transistors' test mode at the reset code, takes the frequency of every code that the logic visits
 as f_osc times C(reset)/C(code) from x3's and n4's banks simulated bit by bit at that corner, lets
 the RTL search the codes in Icarus against a 20 MHz clk, and then runs the transistors' .ac at each
 band's final code. Its rows are fc_trim (tt and slow) and fc_trim_fast, within 3% in each band,
 and trim_step_min and trim_step_max on the bank's steps.
 
-In the CI run of 2eb3018 (schematic, gyrator extracted):
+In the CI run of 23c21c9 (schematic, gyrator extracted):
 
 | point | band | untrimmed | code | trimmed |
 |---|---|---|---|---|
 | tt, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -2.62 / -2.60 / -2.64% | 57 / 57 / 57 | -0.13 / +0.06 / +0.23% |
-| slow, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -18.02 / -18.01 / -17.99% | 14 / 17 / 20 | +0.04 / +0.14 / +0.06% |
-| fast, 85 C, 3.6 V | 7.5 / 8.0 / 8.5 MHz | +17.61 / +17.60 / +17.57% | 113 / 110 / 107 | +0.05 / +0.03 / +0.09% |
+| slow, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -18.02 / -18.01 / -17.99% | 14 / 18 / 20 | +0.04 / -0.31 / +0.06% |
+| fast, -40 C, 3.6 V | 7.5 / 8.0 / 8.5 MHz | +17.64 / +17.63 / +17.59% | 113 / 109 / 106 | +0.09 / +0.37 / +0.49% |
 
 The steps of the bank there were 0.285 to 0.555% of the node (rows trim_step_min and
-trim_step_max). The fast corner's highest untrimmed point is -40 C and 3.6 V (+17.64%), 0.04
-points above the one that the trim bench runs.
+trim_step_max). The larger trimmed errors at fast follow the test-mode error there (-0.33 to
+-0.63% at fast, -40 C, 3.6 V), because the search takes the oscillator for the cut-off (below).
 
 `make trim` runs the transistors at every code that the logic visits, with no frequency taken from
 the bank's sizes, and records the result in "Self-trim on the transistors" (doc/trim.md). Its
-record, from `make trim` of 7bd31d1 at the five worst points of the corners and crossings, trims
-every band from untrimmed errors of -18.2 to +17.9% to within -0.26 to +0.33%, inside our goal of
-1.5%. That revision had 15 fF of wire on each bank's node bus where the present one has 20 fF, and
-1 ns edges into the logic pins' buffers in the trim-mode deck. The five fixed-seed mismatch samples
-at the slow point ran later on their own (`make trim-slow-mismatch` of 7a97afc, recorded in
-doc/trim_mismatch.md): samples 2, 4 and 5 trim every band within -0.17 to +0.94%, and samples 1
-and 3 gave no figure, because a trim-mode transient stopped on a clock edge (failure note
-"Test-mode run stops on a clock edge with kit buffers on the logic pins"). The pending list says
-so.
+record, from `make trim` of 6bfbb34 run whole (schematic, gyrator extracted), trims every band at
+the five worst points of the corners and crossings from untrimmed errors of -18.2 to +17.9% to
+within -0.13 to +0.57%, and at mismatch samples 2, 4 and 5 of the slow point within -0.17 to
++0.94%, inside our goal of 1.5%. Samples 1 and 3 gave no figure: trim-mode transients stopped on
+clock edges in the sequencer's first 450 ns (failure note "Test-mode run stops on a clock edge
+with kit buffers on the logic pins"). Those stops were the convergence test failing at its floors
+on the clock net held at ground; the trim-mode deck now settles currents to 100 pA after its
+operating point, and copies of three of the four stopped transients ran through their first
+450 ns with it. `make trim` was not run whole again with that deck, and the pending list says so.
 
 The error left after a trim is half a code step over the node scale (at most 0.36% in the 7.5 MHz
 band at the lowest scale), one count in about 1,200 (0.08%), the clock's 0.1%, and the test-mode
@@ -225,12 +225,22 @@ model's cut-off with those transistors, and the logic rows come from the logic's
 its stock flow. signoff writes "schematic" as the view of every row because some cells run from
 their schematics.
 
-Every figure is from `signoff run signoff/aaf.toml` of 2eb3018, run through `.ci/run` on a
+Every figure is from `signoff run signoff/aaf.toml` of 23c21c9, run through `.ci/run` on a
 clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
 3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
 common mode at vcm unless the row says otherwise. Mismatch runs use five fixed seeds at each
 corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and
 85 C).
+
+ngspice finds every operating point by a transient from rest at full supply. The whole-filter
+benches take theirs at reltol 1e-3 in 10 ns steps for 3 us, and their transients then run at the
+configuration's reltol of 1e-4; the tm and trim benches' transients settle currents to 100 pA
+after the operating point (failure note "Test-mode run stops on a clock edge with kit buffers on
+the logic pins"). Against the CI run of 2eb3018, the same circuit with every point at 1e-4 in 5 ns
+steps for 4 us, every cut-off row moved by 0.00013 points at most, hd3 by 0.0044 dB, noise by
+0.0003 uVrms, the model rows by 0.00013 points, the test-mode rows by 0.012 points (0.023 at the
+load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved by one code, from
+17 to 18 (+0.14 to -0.31%). The whole run took 1692 s in place of 2650 s.
 
 <!-- characteristics: begin -->
 
@@ -251,37 +261,37 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 | `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
 | `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.9 dBc | -71.7 dBc | -57.5 dBc | schematic | met |
 | `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
-| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.331% | 0.0299% | 0.265% | schematic | met |
-| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.452% | -0.0347% | 0.309% | schematic | met |
-| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.634% | -0.206% | 0.0759% | schematic | met |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.329% | 0.0277% | 0.264% | schematic | met |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.451% | -0.0350% | 0.315% | schematic | met |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.634% | -0.204% | 0.0766% | schematic | met |
 | `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 124 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
 | `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
 | `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.23 us | 9.67 us | schematic | met |
-| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 241 mV | 279 mV | 301 mV | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 240 mV | 279 mV | 301 mV | schematic | met |
 | `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.2 deg | 73.8 deg | 79.2 deg | schematic | met |
 | `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.9 ns | 68.8 ns | 88.4 ns | schematic | met |
 | `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.539% | -0.337% | -0.192% | model | met |
 | `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.583% | -0.404% | -0.232% | model | met |
-| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.663% | -0.446% | -0.262% | model | met |
+| `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.664% | -0.446% | -0.262% | model | met |
 | `logic_bench` | failed checks and unknown outputs in the logic bench and its reset test | at most 0 | 0 | 0 | 0 | RTL and gate netlist | met |
 | `logic_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 13.4 ns | 13.4 ns | 13.4 ns | routed, stock flow | met |
 | `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.119 ns | 0.119 ns | 0.119 ns | routed, stock flow | met |
 | `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
 | `fc_trim_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | -0.127% | -0.127% | 0.0357% | schematic | met |
-| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0528% |  | 0.0528% | schematic | met |
-| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0577% | 0.0577% | 0.138% | schematic | met |
-| `fc_trim_fast_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0254% |  | 0.0254% | schematic | met |
+| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0860% |  | 0.0860% | schematic | met |
+| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | -0.309% | 0.0577% | 0.0577% | schematic | met |
+| `fc_trim_fast_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.372% |  | 0.372% | schematic | met |
 | `fc_trim_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0572% | 0.233% | 0.233% | schematic | met |
-| `fc_trim_fast_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0891% |  | 0.0891% | schematic | met |
+| `fc_trim_fast_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.494% |  | 0.494% | schematic | met |
 | `trim_step_min` | smallest step of the trim code, in % of the node (monotonic code) | at least 0% | 0.288% | 0.288% | 0.290% | schematic | met |
 | `trim_step_min_fast` | smallest step of the trim code, in % of the node (monotonic code) | at least 0% | 0.285% |  | 0.285% | schematic | met |
 | `trim_step_max` | largest step of the trim code, in % of the node | at most 0.8% | 0.552% | 0.552% | 0.555% | schematic | met |
 | `trim_step_max_fast` | largest step of the trim code, in % of the node | at most 0.8% | 0.548% |  | 0.548% | schematic | met |
-| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.253% | -0.115% | 0.381% | schematic | met |
-| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.373% | -0.153% | 0.382% | schematic | met |
-| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.589% | -0.372% | 0.197% | schematic | met |
+| `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.253% | -0.115% | 0.358% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.372% | -0.154% | 0.372% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.590% | -0.372% | 0.194% | schematic | met |
 | `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
 | `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.47% | -2.78% | -2.09% | schematic | met |
 | `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
@@ -301,7 +311,7 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 | `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
 | `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.42% | -2.27% | -2.12% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 2eb3018).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 23c21c9).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -315,18 +325,18 @@ The tightest margins of this run, with the limit: cut-off at every corner 1.98 p
 slow, 85 C, 3.0 V), with mismatch 1.08 points (-18.92%, slow sample 1), at tt 3.36 points
 (-2.64%, 85 C, 3.0 V) and with tt mismatch 2.51 points (-3.49%, sample 1); attenuation 5.6 dB;
 HD3 18.6 dB (-58.6 dBc) and with mismatch 17.5 dB; test-mode error 2.37 points (-0.63%);
-amplitude 191 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
+amplitude 190 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
 settling of the rail 40 us; phase margin 19 deg (64.2 deg at fast, -40 C, 3.0 V); common-mode
-settling 412 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.77 points
-(+0.23%, tt, 8.5 MHz); hold slack 0.12 ns.
+settling 412 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.51 points
+(+0.49%, fast, 8.5 MHz); hold slack 0.12 ns.
 
 The untrimmed cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.6%
-over the corners, and -18.2% to +18.0% at the crossings (below). The nodes are sized to put the
+over the corners, and -18.2% to +17.9% at the crossings (below). The nodes are sized to put the
 typical about 2.3% low, which balances the two crossings; the slow corner and the crossing of ff
 transistors with slow passives then leave about 2 points for mismatch, where 3 sigma of the
 cut-off is about 2.5 to 2.7 points. The five fixed-seed samples of each corner stay inside 20%, by
-1.08 points at the worst, and at the crossings by 0.65 points (d8f2090). This stands in the
-pending list as fc_corner_margin. The self-trim takes every band within 0.25% at the three trim
+1.08 points at the worst, and at the crossings by 0.75 points. This stands in the
+pending list as fc_corner_margin. The self-trim takes every band within 0.5% at the three trim
 bench points of this run.
 
 Every run of this sign-off gave a figure: every mismatch sample and every test-mode point
@@ -339,7 +349,7 @@ sign-off run, with the estimate taken as f_osc x 1.9374.
 
 Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends,
 0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.43 to -2.12% over the three bands,
-and the test-mode error at every corner -0.59 to +0.38%.
+and the test-mode error at every corner -0.59 to +0.37%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
 fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
@@ -348,13 +358,12 @@ a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples a
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of d8f2090, schematic with the gyrator extracted, not part of CI, before the trim bank;
-it was not run again on the present circuit). The cut-off reads
-+17.94 to +18.04% with ss transistors and fast passives and -18.21 to -18.03% with ff transistors
-and slow passives, and with the five mismatch samples +16.14 to +18.70% and -19.35 to -17.47%,
-inside 20% by 0.65 percentage points at the worst (ff with slow passives, sample 1). Every run
-there gave a figure. The test-mode error there is -0.91 to +0.32%, and the amplitude 237 to
-316 mV.
+crossings` of 23c21c9, schematic with the gyrator extracted, not part of CI). The cut-off reads
++17.79 to +17.94% with ss transistors and fast passives and -18.22 to -18.00% with ff transistors
+and slow passives, and with the five mismatch samples +16.41 to +18.31% and -19.25 to -17.67%,
+inside 20% by 0.75 percentage points at the worst (ff with slow passives, -40 C, 3.6 V, sample 1).
+Every run there gave a figure. The test-mode error there is -0.76 to +0.41%, and the amplitude
+236 to 314 mV.
 
 ![Frequency response of the three bands](response.png)
 
@@ -393,7 +402,7 @@ vcm through gcm.
 
 The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block deck, the model's
 .ac and the whole filter's .ac at the same corner in every run, and compares their cut-offs.
-In the CI run of 2eb3018 the model's cut-off lies -0.66 to -0.19% from the transistors' over
+In the CI run of 23c21c9 the model's cut-off lies -0.66 to -0.19% from the transistors' over
 every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
 at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of cc5b8ae) gave -0.58 to -0.24%.
@@ -432,7 +441,7 @@ errors of -22, -10, 0, +10 and +22% in differing orders (every band within 0.4% 
 ends, an oscillator that never starts, rst_n low and test raised during a trim, cal during test
 mode and a change of bw after a trim. The reset test powers up copies with the clock low, high or
 unknown, test low or high and rst_n low, and fails on any unknown output, code and trimmed among
-them. Both run on the RTL and on the synthesised gate netlist, and in the CI run of 2eb3018 they counted no
+them. Both run on the RTL and on the synthesised gate netlist, and in the CI run of 23c21c9 they counted no
 failure.
 
 The stock flow (flow/README.md) times the block at 50 MHz with a 5% derate at the slow (1.08 V,
@@ -450,7 +459,7 @@ flow's hold repair to a 0.1 ns margin.
 | trim_search_sign | the trim's search keeps a trial bit on the wrong side of its count limit | row logic_bench |
 | gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
 
-All five were caught in the CI run of 2eb3018.
+All five were caught in the CI run of 23c21c9.
 
 ## Open items
 
@@ -458,18 +467,14 @@ These stand in `signoff/pending` with their reasons and attempts:
 
 - fc_corner_margin: untrimmed, the corners and crossings leave about 2 points of the 20% for
   mismatch, where 3 sigma is about 2.7 points; the five fixed-seed samples of every corner stay
-  inside 20%, by 0.87 points at the worst, and by 0.65 points at the crossings (CI run of d8f2090
-  and `make crossings` of d8f2090, before the trim bank). The self-trim takes the cut-off within
-  3%, and the untrimmed rows are judged at the reset code.
-- ci_time: the clean-clone CI run of 2eb3018 took 2650 s on 8 cores, over the 30 minutes aimed
-  at. Every whole-filter run is about 50 to 70% slower than before the trim bank, and the trim bench
-  adds three runs of about 470 CPU-seconds.
-- trim_record: `make trim` was not run whole on one revision, and two of its five mismatch
-  samples gave no figure (above).
+  inside 20%, by 1.08 points at the worst (CI run of 23c21c9), and by 0.75 points at the
+  crossings (`make crossings` of 23c21c9). The self-trim takes the cut-off within 3%, and the
+  untrimmed rows are judged at the reset code.
+- trim_record: `make trim` of 6bfbb34 ran whole, and two of its five mismatch samples gave no
+  figure (above); it was not run whole again with the trim-mode deck with which copies of three
+  of its four stopped transients ran through.
 - power_down: the power-down mode is not built yet, nor the power-down part of design review case
   20.
 
 Not in the pending list, because no row judges it: the model's HD3 reads about 12 dB above the
-transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'"), and
-`make crossings` was not run again on the circuit with the trim bank, so "Crossings of transistor
-and passive corners" still holds the figures of d8f2090.
+transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'").

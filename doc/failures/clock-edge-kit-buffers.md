@@ -38,8 +38,7 @@ and the other benches keep 1 ns.
 
 With the 2 ns edges, two of the five fixed-seed mismatch samples of `make trim-slow-mismatch` of
 7a97afc still stopped in a trim-mode transient on a clock edge (375.6 ns, xbuftest.net1, and
-100.9 ns, vcm). They are recorded as failures in doc/trim_mismatch.md and stand in the pending
-list; they were not traced further.
+100.9 ns, vcm). They were recorded as failures and stood in the pending list.
 
 The stop came back once more when every bench took its operating point at reltol 1e-3 and 10 ns
 steps for 3 us, to shorten CI. The clean-clone CI run of ba4e28c, where the tm bench's transient
