@@ -22,8 +22,10 @@ xdut vdd 0 vddd inp inn outp outn vcm bw1 bw0 test clk rst_n tout trim_run code6
 set num_threads=1
 let logic_high = @vvddd[dc]
 
-* The transient's operating point as the configuration sets it, and currents settled to 100 pA
-* from the first step after it, as in the tm bench.
+* The transient's operating point as the configuration sets it (the tm bench's cheaper point was
+* not tried with this deck), and currents settled to 100 pA from the first step after it, as in
+* the tm bench (failure note "Test-mode run stops on a clock edge with kit buffers on the logic
+* pins").
 stop when time > 0
 run
 delete all

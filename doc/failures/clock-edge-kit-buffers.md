@@ -69,7 +69,12 @@ node's tolerance is the 1 uV floor and every current's the 1 pA floor. From the 
 the operating point, a node floor of 1 mV ran the copy through to 450 ns, and so did a current
 floor of 100 pA; so did the current floor on sample 1's two failing runs and on the tm copy at
 tt, -40 C, 3.6 V above. The stop is the convergence test failing at its floors on a net that
-the clock edge holds at ground, not a device whose current diverges. The tm and trim_tm decks now
-settle currents to 100 pA from the first step after the operating point (the node floor stays 1
-uV); the operating point itself is found as before.
+the clock edge holds at ground; no device's current was seen to diverge, and no single device was
+found that carries the unsettled current, so the fix is a solver setting and not a change of the
+circuit. The tm and trim_tm decks now settle currents to 100 pA from the first step after the
+operating point (the node floor stays 1 uV). With it the tm bench's transient starts again from
+the cheaper operating point (reltol 1e-3, 10 ns steps for 3 us), and all 18 points of the
+clean-clone CI run of 23c21c9 ran through; make trim's trim_tm deck keeps the configuration's
+operating point, with which copies of three of the four transients that had stopped ran through
+their first 450 ns. `make trim` was not run whole again with it.
 
