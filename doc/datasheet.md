@@ -228,7 +228,8 @@ their schematics.
 Every figure is from `signoff run signoff/aaf.toml` of 23c21c9, run through `.ci/run` on a
 clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
 3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
-common mode at vcm unless the row says otherwise. Mismatch runs use five fixed seeds at each
+common mode at vcm unless the row says otherwise. The startup row counts from the start of a
+10 us ramp of both supplies from zero. Mismatch runs use five fixed seeds at each
 corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fast 3.6 V and
 85 C).
 
