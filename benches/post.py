@@ -9,7 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aafmeas import MeasurementError, attenuation, cutoff, hd3_dbc, oscillation, read_wrdata, settle_time  # noqa: E402
+from aafmeas import (  # noqa: E402
+    MeasurementError, attenuation, cutoff, hd3_dbc, margins, oscillation, read_injection_runs, read_wrdata,
+    settle_time,
+)
 from aafmeas.testmode import TEST_RATIO  # noqa: E402
 
 BANDS = {"7p5": 7.5e6, "8p0": 8.0e6, "8p5": 8.5e6}
@@ -100,6 +103,23 @@ def cmstep():
         failed("cm_settle_ns", 1e6, error)
 
 
+def stab():
+    # voltage run: v(amp) and v(gate); current run: i(vinject)
+    try:
+        freq, loop = read_injection_runs(RUN / "stab_voltage.txt", RUN / "stab_current.txt")
+        found = margins(freq, loop)
+    except (MeasurementError, OSError) as error:
+        failed("loop_pm_deg", -180, error)
+        return
+    figure("loop_pm_deg", found.phase_margin_deg)
+    figure("unity_hz", found.unity_hz)
+    figure("dc_gain_db", found.dc_gain_db)
+    if found.gain_margin_db is None:
+        print(f"gain_margin_db not measured: the phase never reaches -180 deg up to {freq[-1]:.4g} Hz")
+    else:
+        figure("gain_margin_db", found.gain_margin_db)
+
+
 def tm():
     amplitudes = []
     for band in BANDS:
@@ -147,7 +167,7 @@ def trimcurve():
 
 
 if __name__ == "__main__":
-    benches = {"ac": ac, "drift": drift, "hd3": hd3, "startup": startup, "cmstep": cmstep, "tm": tm,
+    benches = {"ac": ac, "drift": drift, "hd3": hd3, "startup": startup, "stab": stab, "cmstep": cmstep, "tm": tm,
                "trimcurve": trimcurve}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
