@@ -26,7 +26,10 @@ print vt_operating
 * Both supplies ramp from zero in 10 us. ngspice takes a source's dc value for the transient's
 * own operating point, so that is set to the ramp's start too, and that point at zero supply needs
 * a finer step than the bench fixture's. The circuit is at rest there, so 100 ns of it is enough.
-* The ramp runs at the configuration's reltol of 1e-4.
+* The ramp runs at the configuration's reltol of 1e-4, with currents settled to 100 pA in place of
+* 1 pA: early in the ramp vt is near ground, the replica and vcmref are off, and vcm, ep and en
+* float on the 1 nS shunts, where the 1 pA floor stopped a run with no current running away
+* (failure note "Tuning-loop margin read high").
 let supply = @vvdd[dc]
 let logic_supply = @vvddd[dc]
 alter @vvdd[pwl] = [ 0 0 10u $&supply ]
@@ -34,7 +37,7 @@ alter @vvddd[pwl] = [ 0 0 10u $&logic_supply ]
 alter vvdd dc = 0
 alter vvddd dc = 0
 optran 0 0 0 1n 100n 0
-option reltol=1e-4
+option reltol=1e-4 abstol=1e-10
 
 * The rail settles about 11 us after the ramp starts, and the 9 us after that show that it stays.
 * Steps of up to 100 ns move the settling time by less than 0.01% against 20 ns.

@@ -50,14 +50,14 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
 * four of the 18 points; with 1, at two; with 1 and the present squarer, at none. From the first
 * step after the operating point, the configuration's reltol of 1e-4 and currents settled to
-* 100 pA in place of 1 pA: the clock's edges hold the clock net and the flops' gates within a
-* millivolt of ground, where a current tolerance of 1 pA stopped runs on a clock edge with no
-* node or current running away (failure note "Test-mode run stops on a clock edge with kit
-* buffers on the logic pins").
+* 1 nA in place of 1 pA: the clock's edges hold the clock net and the flops' gates within a
+* millivolt of ground, where a current tolerance of 1 pA, and at slow, -40 C, 3.0 V one of 100 pA,
+* stopped runs on a clock edge with no node or current running away (failure note "Test-mode run
+* stops on a clock edge with kit buffers on the logic pins").
 stop when time > 0
 run
 delete all
-option reltol=1e-4 abstol=1e-10
+option reltol=1e-4 abstol=1e-9
 stop when time > 450n
 resume
 delete all

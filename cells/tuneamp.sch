@@ -18,25 +18,17 @@ C {lab_pin.sym} 20 30 0 0 {name=lmp1d lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=lmp1b lab=vdd}
 T {tail 10 uA, half unit} -30 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MP2 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=lmp2s lab=s2}
+C {lab_pin.sym} 260 -30 0 0 {name=lmp2s lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=lmp2g lab=inp}
 C {lab_pin.sym} 260 30 0 0 {name=lmp2d lab=x}
 C {lab_pin.sym} 260 0 0 0 {name=lmp2b lab=vdd}
 T {large for offset, low gm; well on vdd, off in a supply ramp} 210 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MP3 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=lmp3s lab=s3}
+C {lab_pin.sym} 500 -30 0 0 {name=lmp3s lab=tail}
 C {lab_pin.sym} 460 0 0 0 {name=lmp3g lab=inn}
 C {lab_pin.sym} 500 30 0 0 {name=lmp3d lab=y}
 C {lab_pin.sym} 500 0 0 0 {name=lmp3b lab=vdd}
 T {as MP2} 450 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 240 -280 0 0 {name=RS2 w=1e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 -310 0 0 {name=lrs2p lab=tail}
-C {lab_pin.sym} 240 -250 0 0 {name=lrs2m lab=s2}
-T {5 k, holds the crossover down at fast and cold} 210 -235 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 480 -280 0 0 {name=RS3 w=1e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 -310 0 0 {name=lrs3p lab=tail}
-C {lab_pin.sym} 480 -250 0 0 {name=lrs3m lab=s3}
-T {as RS2} 450 -235 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MP4 l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=lmp4s lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=lmp4g lab=pb}
@@ -68,7 +60,7 @@ T {4.5 k, above 1/gm of MN3 at every corner, so the zero stays left} 690 325 0 0
 C {sg13g2_pr/cap_cmim.sym} 960 280 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 250 0 0 {name=lccp lab=z}
 C {lab_pin.sym} 960 310 0 0 {name=lccm lab=x}
-T {5 pF, loop crossover 3 to 9 MHz} 930 325 0 0 0.18 0.18 {}
+T {5 pF, loop crossover 3 to 11 MHz} 930 325 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 0 560 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 530 0 0 {name=lcw1p lab=out}
 C {lab_pin.sym} 0 590 0 0 {name=lcw1m lab=vss}
