@@ -49,20 +49,20 @@ wrdata tm_ac_8p0.txt vdb(outp,outn)
 * place of 7, so that the steps shrink where the test buffer's squarer flips. With 7, and the
 * squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
 * four of the 18 points; with 1, at two; with 1 and the present squarer, at none. From the first
-* step after the operating point, the configuration's reltol of 1e-4, currents settled to 1 nA in
-* place of 1 pA and nodes to 1 mV in place of 1 uV, and the node floor back to 1 uV for the
-* oscillation: the clock's edges hold the clock net and the flops' gates within a millivolt of
-* ground, where tighter floors stopped runs on a clock edge or on the test pin's edge with no
-* node or current running away (failure notes "Test-mode run stops on a clock edge with kit
-* buffers on the logic pins" and "Tuning-loop margin read high").
+* step after the operating point, the configuration's reltol of 1e-4, currents settled to 100 pA
+* in place of 1 pA, and the truncation-error factor at 1 in the sequencer too: the clock's and
+* the test pin's edges hold the clock net and the flops' gates within a millivolt of ground,
+* where the factor of 7 took steps too long into an edge and stopped runs there, at other points
+* with other floors, with no node or current running away (failure notes "Test-mode run stops
+* on a clock edge with kit buffers on the logic pins" and "Tuning-loop margin read high").
 stop when time > 0
 run
 delete all
-option reltol=1e-4 abstol=1e-9 vntol=1e-3
+option reltol=1e-4 abstol=1e-10 trtol=1
 stop when time > 450n
 resume
 delete all
-option reltol=1e-3 chgtol=3e-14 trtol=1 vntol=1e-6
+option reltol=1e-3 chgtol=3e-14 trtol=1
 
 * 8.0 MHz first, kicked and grown as the fixed ratio was taken, then 7.5 and 8.5 MHz with the
 * band pins moved while the oscillation runs. The start-up margin is the negative cell's

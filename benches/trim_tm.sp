@@ -23,16 +23,15 @@ set num_threads=1
 let logic_high = @vvddd[dc]
 
 * The transient's operating point as the configuration sets it (the tm bench's cheaper point was
-* not tried with this deck), and the tm bench's floors from the first step after it, 1 nA and
-* 1 mV in the sequencer and 1 uV again for the oscillation.
+* not tried with this deck), and the tm bench's tolerances from the first step after it.
 stop when time > 0
 run
 delete all
-option abstol=1e-9 vntol=1e-3
+option abstol=1e-10 trtol=1
 stop when time > 450n
 resume
 delete all
-option reltol=1e-3 chgtol=3e-14 trtol=1 vntol=1e-6
+option reltol=1e-3 chgtol=3e-14 trtol=1
 
 stop when time > 2.5u
 resume
