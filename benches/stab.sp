@@ -4,9 +4,10 @@
 .include benches/fixture.spice
 
 * The loop is opened at the amplifier output by a series source, which leaves the operating
-* point as it is. Near the crossover the amplifier's output impedance is close to the pass gate's,
-* so the voltage injection alone reads the margin high. A second run injects a current at the same
-* break, and benches/post.py combines the two (Middlebrook's double injection).
+* point as it is. At the crossover the amplifier's output impedance is a sixth to a fifth of the
+* pass gate's (a third to two fifths at 20 MHz), not far enough below it for the voltage injection
+* alone to be the loop gain. A second run injects a current at the same break, and benches/post.py
+* combines the two (Middlebrook's double injection), which holds whatever the two impedances.
 xtune vdd 0 vt vcm nb pb amp aaf_tune
 vinject gate amp dc 0 ac 1
 iinject 0 amp dc 0 ac 0

@@ -6,7 +6,9 @@ stability and start-up at the worst corner, the logic's sequences and the CPU ti
 run. Every fault that could be shown with a failing case is listed here with its fix and with the
 run that covers it. A second review of the plan added cases 6 to 10, a review of the first
 whole circuit cases 11 to 13, a review of its numerical stops and CI time cases 14 to 17, and a
-review of the plan for the self-trim and the power-down mode cases 18 to 22.
+review of the plan for the self-trim and the power-down mode cases 18 to 22. Case 28 came from a
+check of the tuning loop's margin; cases 23 to 27 belong to the review of the power-down mode and
+the drawn blocks, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -265,6 +267,12 @@ review of the plan for the self-trim and the power-down mode cases 18 to 22.
        targets, and the code has 7 bits, whose steps measure 0.29 to 0.55% of the node.
      - logic bench: known answers at untrimmed errors of -22, -10, 0, +10 and +22% in every
        band, in both orders; rows fc_trim and fc_trim_fast
+   * - 28
+     - The stab bench took the voltage injection alone; the full loop gain read 42.4 deg at fast,
+       -40 C, 3.6 V.
+     - medium
+     - Double injection; second stage at 60 uA, RZ 4.5 k, input pair's wells on vdd.
+     - row tuning_pm; the loop-gain tests
 
 The crossings of finding 1 and 2 (slow transistors with fast passives and the reverse, at -40
 and 85 C, at 3.0 and 3.6 V, with the ac bench's five mismatch samples) are a make target,

@@ -42,14 +42,15 @@ from their drawn layout, every other analog block at transistor level with estim
 and the control logic's sequencer as its synthesised standard-cell netlist at transistor level,
 its pins and the trim logic's outputs (held at the reset code) driven by kit buffers. The model rows compare the Verilog-A model's cut-off with those
 transistors, and the logic rows come from the logic's testbench and its stock OpenROAD flow. The
-table below is from `signoff run signoff/aaf.toml` of 23c21c9, run through `.ci/run` on a clean
-clone: SIGNOFF PASS, with every row met at every point and every mismatch sample, all four of its
+table below is from `signoff run signoff/aaf.toml` of 9ba3826, run whole on an 8-core machine:
+SIGNOFF PASS, with every row met at every point and every mismatch sample, all four of its
 planted faults caught, and `signoff run signoff/gyrator.toml` at SIGNOFF PASS with the fifth. The
 untrimmed rows are taken at the trim's reset code, and the fc_trim rows after a trim at each
-corner's worst untrimmed point. The whole of CI took 1692 s on 8 cores, inside the 30 minutes
-aimed at (spec 1410 s, faults 228 s). `signoff/pending` holds the margin that the corners leave
-for mismatch, the two mismatch samples of `make trim` that gave no figure, and the power-down mode
-that is not built yet. The datasheet gives the conditions, the margins and the records that are
+corner's worst untrimmed point. On that machine the specification's runs took 3571 s and the
+faults 550 s; the clean-clone CI run of 0f25ce9 on record took 3502 s in all, well over the 30
+minutes aimed at, where that of 23c21c9 took 1692 s on another machine. `signoff/pending` holds
+the margin that the corners leave for mismatch, the two mismatch samples of `make trim` that gave
+no figure, the power-down mode that is not built yet, and CI's time. The datasheet gives the conditions, the margins and the records that are
 not part of CI.
 
 <!-- characteristics: begin -->
@@ -68,20 +69,20 @@ not part of CI.
 | `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
 | `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
 | `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.7 dB | 36.0 dB | 36.3 dB | schematic | met |
-| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
-| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.9 dBc | -71.7 dBc | -57.5 dBc | schematic | met |
-| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
-| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.329% | 0.0277% | 0.264% | schematic | met |
-| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.451% | -0.0350% | 0.315% | schematic | met |
-| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.634% | -0.204% | 0.0766% | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -69.0 dBc | -64.2 dBc | -59.9 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -70.7 dBc | -70.1 dBc | -59.0 dBc | schematic | met |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -69.0 dBc | -64.2 dBc | -59.9 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.332% | 0.0307% | 0.265% | schematic | met |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.451% | -0.0336% | 0.314% | schematic | met |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.632% | -0.203% | 0.0735% | schematic | met |
 | `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 124 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
-| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
-| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.23 us | 9.67 us | schematic | met |
-| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 240 mV | 279 mV | 301 mV | schematic | met |
-| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.2 deg | 73.8 deg | 79.2 deg | schematic | met |
-| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.9 ns | 68.8 ns | 88.4 ns | schematic | met |
+| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.9 mW | 15.2 mW | 20.9 mW | schematic | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.77 us | 8.25 us | 9.84 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 241 mV | 279 mV | 301 mV | schematic | met |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 59.7 deg | 69.5 deg | 77.2 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 27.2 ns | 50.4 ns | 89.4 ns | schematic | met |
 | `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.539% | -0.337% | -0.192% | model | met |
 | `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.583% | -0.404% | -0.232% | model | met |
 | `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.664% | -0.446% | -0.262% | model | met |
@@ -90,8 +91,8 @@ not part of CI.
 | `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.119 ns | 0.119 ns | 0.119 ns | routed, stock flow | met |
 | `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
 | `fc_trim_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | -0.127% | -0.127% | 0.0357% | schematic | met |
-| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0860% |  | 0.0860% | schematic | met |
-| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | -0.309% | 0.0577% | 0.0577% | schematic | met |
+| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0861% |  | 0.0861% | schematic | met |
+| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0577% | 0.0577% | 0.138% | schematic | met |
 | `fc_trim_fast_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.372% |  | 0.372% | schematic | met |
 | `fc_trim_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0572% | 0.233% | 0.233% | schematic | met |
 | `fc_trim_fast_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.494% |  | 0.494% | schematic | met |
@@ -100,12 +101,12 @@ not part of CI.
 | `trim_step_max` | largest step of the trim code, in % of the node | at most 0.8% | 0.552% | 0.552% | 0.555% | schematic | met |
 | `trim_step_max_fast` | largest step of the trim code, in % of the node | at most 0.8% | 0.548% |  | 0.548% | schematic | met |
 | `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.253% | -0.115% | 0.358% | schematic | met |
-| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.372% | -0.154% | 0.372% | schematic | met |
-| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.590% | -0.372% | 0.194% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.372% | -0.152% | 0.370% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.589% | -0.373% | 0.200% | schematic | met |
 | `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
 | `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.47% | -2.78% | -2.09% | schematic | met |
-| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
-| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.49% | -2.78% | -2.08% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.77% | 17.7% | schematic | met |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.49% | -2.77% | -2.08% | schematic | met |
 | `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.82% | 17.7% | schematic | met |
 | `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.49% | -2.82% | -2.08% | schematic | met |
 | `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
@@ -121,7 +122,7 @@ not part of CI.
 | `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
 | `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.42% | -2.27% | -2.12% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 23c21c9).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (local run of 9ba3826).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -164,7 +165,7 @@ part not built yet with its reason.
 | flow | the stock OpenROAD flow's configuration for aaf_ctrl and the script that runs it |
 | model | the Verilog-A model of the ladder |
 | benches | the ngspice testbenches, their fixture and post script, and the model bench |
-| aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation) and the tester's count of tout turned into the cut-off (`python3 -m aafmeas --help`) |
+| aafmeas | measurement code used by the benches (cut-off, HD3, settling, oscillation, loop gain and margins) and the tester's count of tout turned into the cut-off (`python3 -m aafmeas --help`) |
 | layout | the gyrator core's KLayout script, its plot and the rule measurements (LU.b, wide-metal spacing) |
 | signoff | the sign-off configurations (aaf, gyrator), the locked limits and the pending list |
 | crossings | the configuration of the crossings of transistor and passive corners |

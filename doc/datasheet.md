@@ -145,7 +145,7 @@ on-resistance and capacitance), so the off-state junction capacitance scales too
 stays monotonic. The steps were measured on x3's bank over all 128 codes at tt, ss and ff and at
 the two crossings (benches/blocks/trimbank.sp, schematic, run outside CI on the bank of bf733e5,
 which is the present bank less 5 fF of node-bus wire). The trim bench's own step rows gave 0.285
-to 0.555% in the CI run of 23c21c9. The smallest step is always the one
+to 0.555% in the local sign-off run of 9ba3826. The smallest step is always the one
 from 63 to 64, where the kit's MIM edge term and the off switches' junctions take about 5% of a
 unit at x3.
 
@@ -181,12 +181,12 @@ the RTL search the codes in Icarus against a 20 MHz clk, and then runs the trans
 band's final code. Its rows are fc_trim (tt and slow) and fc_trim_fast, within 3% in each band,
 and trim_step_min and trim_step_max on the bank's steps.
 
-In the CI run of 23c21c9 (schematic, gyrator extracted):
+In the local sign-off run of 9ba3826 (schematic, gyrator extracted):
 
 | point | band | untrimmed | code | trimmed |
 |---|---|---|---|---|
 | tt, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -2.62 / -2.60 / -2.64% | 57 / 57 / 57 | -0.13 / +0.06 / +0.23% |
-| slow, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -18.02 / -18.01 / -17.99% | 14 / 18 / 20 | +0.04 / -0.31 / +0.06% |
+| slow, 85 C, 3.0 V | 7.5 / 8.0 / 8.5 MHz | -18.02 / -18.01 / -17.99% | 14 / 17 / 20 | +0.04 / +0.14 / +0.06% |
 | fast, -40 C, 3.6 V | 7.5 / 8.0 / 8.5 MHz | +17.64 / +17.63 / +17.59% | 113 / 109 / 106 | +0.09 / +0.37 / +0.49% |
 
 The steps of the bank there were 0.285 to 0.555% of the node (rows trim_step_min and
@@ -202,8 +202,8 @@ within -0.13 to +0.57%, and at mismatch samples 2, 4 and 5 of the slow point wit
 clock edges in the sequencer's first 450 ns (failure note "Test-mode run stops on a clock edge
 with kit buffers on the logic pins"). Those stops were the convergence test failing at its floors
 on the clock net held at ground; the trim-mode deck now settles currents to 100 pA after its
-operating point, and copies of three of the four stopped transients ran through their first
-450 ns with it. `make trim` was not run whole again with that deck, and the pending list says so.
+operating point, with which copies of three of the four stopped transients ran through their
+first 450 ns, and takes the truncation-error factor at 1 there too, as the tm bench does. `make trim` was not run whole again with that deck, and the pending list says so.
 
 The error left after a trim is half a code step over the node scale (at most 0.36% in the 7.5 MHz
 band at the lowest scale), one count in about 1,200 (0.08%), the clock's 0.1%, and the test-mode
@@ -225,8 +225,8 @@ model's cut-off with those transistors, and the logic rows come from the logic's
 its stock flow. signoff writes "schematic" as the view of every row because some cells run from
 their schematics.
 
-Every figure is from `signoff run signoff/aaf.toml` of 23c21c9, run through `.ci/run` on a
-clean clone, over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
+Every figure is from `signoff run signoff/aaf.toml` of 9ba3826, run whole on an 8-core machine
+(SIGNOFF PASS), over the grid of tt, slow (ss, wcs passives) and fast (ff, bcs passives) at 3.0 and
 3.6 V and at -40 and 85 C, tt also at 27 C, with the output load at 1 pF a side and the input
 common mode at vcm unless the row says otherwise. The startup row counts from the start of a
 10 us ramp of both supplies from zero. Mismatch runs use five fixed seeds at each
@@ -236,12 +236,13 @@ corner's own supply and temperature (tt 3.3 V and 27 C, slow 3.0 V and -40 C, fa
 ngspice finds every operating point by a transient from rest at full supply. The whole-filter
 benches take theirs at reltol 1e-3 in 10 ns steps for 3 us, and their transients then run at the
 configuration's reltol of 1e-4; the tm and trim benches' transients settle currents to 100 pA
-after the operating point (failure note "Test-mode run stops on a clock edge with kit buffers on
-the logic pins"). Against the CI run of 2eb3018, the same circuit with every point at 1e-4 in 5 ns
-steps for 4 us, every cut-off row moved by 0.00013 points at most, hd3 by 0.0044 dB, noise by
-0.0003 uVrms, the model rows by 0.00013 points, the test-mode rows by 0.012 points (0.023 at the
-load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved by one code, from
-17 to 18 (+0.14 to -0.31%). The whole run took 1692 s in place of 2650 s.
+after the operating point, with the truncation-error factor at 1 (failure note "Test-mode run
+stops on a clock edge with kit buffers on the logic pins"). These cheaper operating points,
+compared on an earlier circuit (the CI run of 23c21c9 against that of 2eb3018, which took every
+point at 1e-4 in 5 ns steps for 4 us), moved every cut-off row by 0.00013 points at most, hd3 by
+0.0044 dB, noise by 0.0003 uVrms, the model rows by 0.00013 points, the test-mode rows by 0.012
+points (0.023 at the load's ends) and the amplitude by 0.65 mV, and the slow point's 8.0 MHz
+trim by one code, from 17 to 18 (+0.14 to -0.31%); that run took 1692 s in place of 2650 s.
 
 <!-- characteristics: begin -->
 
@@ -259,20 +260,20 @@ load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved b
 | `atten_7p5` | attenuation at twice the measured cut-off, 7.5 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
 | `atten_8p0` | attenuation at twice the measured cut-off, 8.0 MHz selected | at least 30 dB | 35.6 dB | 35.9 dB | 36.2 dB | schematic | met |
 | `atten_8p5` | attenuation at twice the measured cut-off, 8.5 MHz selected | at least 30 dB | 35.7 dB | 36.0 dB | 36.3 dB | schematic | met |
-| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met |
-| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -72.9 dBc | -71.7 dBc | -57.5 dBc | schematic | met |
-| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -68.6 dBc | -64.6 dBc | -58.6 dBc | schematic | met (stretch) |
-| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.329% | 0.0277% | 0.264% | schematic | met |
-| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.451% | -0.0350% | 0.315% | schematic | met |
-| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.634% | -0.204% | 0.0766% | schematic | met |
+| `hd3` | third harmonic, 200 mVpp differential at 2 MHz | at most -40 dBc | -69.0 dBc | -64.2 dBc | -59.9 dBc | schematic | met |
+| `hd3_mismatch` | third harmonic with mismatch, fixed seeds, every sample | at most -40 dBc | -70.7 dBc | -70.1 dBc | -59.0 dBc | schematic | met |
+| `hd3_stretch` | stretch goal for the third harmonic | at most -46 dBc | -69.0 dBc | -64.2 dBc | -59.9 dBc | schematic | met (stretch) |
+| `testmode_7p5` | test-mode estimate of the cut-off against the measured one, 7.5 MHz selected | -3 to 3% | -0.332% | 0.0307% | 0.265% | schematic | met |
+| `testmode_8p0` | test-mode estimate of the cut-off against the measured one, 8.0 MHz selected | -3 to 3% | -0.451% | -0.0336% | 0.314% | schematic | met |
+| `testmode_8p5` | test-mode estimate of the cut-off against the measured one, 8.5 MHz selected | -3 to 3% | -0.632% | -0.203% | 0.0735% | schematic | met |
 | `noise_7p5` | integrated output noise, 10 Hz to 8 MHz, 7.5 MHz selected | at most 400 uVrms | 125 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p0` | integrated output noise, 10 Hz to 8 MHz, 8.0 MHz selected | at most 400 uVrms | 124 uVrms | 139 uVrms | 153 uVrms | schematic | met |
 | `noise_8p5` | integrated output noise, 10 Hz to 8 MHz, 8.5 MHz selected | at most 400 uVrms | 124 uVrms | 138 uVrms | 153 uVrms | schematic | met |
-| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.8 mW | 15.1 mW | 20.7 mW | schematic | met |
-| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.91 us | 8.23 us | 9.67 us | schematic | met |
-| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 240 mV | 279 mV | 301 mV | schematic | met |
-| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 64.2 deg | 73.8 deg | 79.2 deg | schematic | met |
-| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 56.9 ns | 68.8 ns | 88.4 ns | schematic | met |
+| `power` | supply power in normal mode, both supplies | at most 23 mW | 10.9 mW | 15.2 mW | 20.9 mW | schematic | met |
+| `startup` | start of the supply ramp to the tuning rail staying within 1% of its final value | at most 50 us | 6.77 us | 8.25 us | 9.84 us | schematic | met |
+| `osc_start` | test-mode oscillation amplitude, differential peak, over the last microsecond | at least 50 mV | 241 mV | 279 mV | 301 mV | schematic | met |
+| `tuning_pm` | phase margin of the tuning loop with the filter as its load | at least 45 deg | 59.7 deg | 69.5 deg | 77.2 deg | schematic | met |
+| `cm_settle` | output common mode within 1 mV of final value after a 100 mV input common-mode step | at most 500 ns | 27.2 ns | 50.4 ns | 89.4 ns | schematic | met |
 | `model_7p5` | Verilog-A model cut-off against the transistors, 7.5 MHz selected | -3 to 3% | -0.539% | -0.337% | -0.192% | model | met |
 | `model_8p0` | Verilog-A model cut-off against the transistors, 8.0 MHz selected | -3 to 3% | -0.583% | -0.404% | -0.232% | model | met |
 | `model_8p5` | Verilog-A model cut-off against the transistors, 8.5 MHz selected | -3 to 3% | -0.664% | -0.446% | -0.262% | model | met |
@@ -281,8 +282,8 @@ load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved b
 | `logic_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.119 ns | 0.119 ns | 0.119 ns | routed, stock flow | met |
 | `logic_route` | violations left after detailed routing | at most 0 | 0 | 0 | 0 | routed, stock flow | met |
 | `fc_trim_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | -0.127% | -0.127% | 0.0357% | schematic | met |
-| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0860% |  | 0.0860% | schematic | met |
-| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | -0.309% | 0.0577% | 0.0577% | schematic | met |
+| `fc_trim_fast_7p5` | cut-off error after the self-trim, 7.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0861% |  | 0.0861% | schematic | met |
+| `fc_trim_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.0577% | 0.0577% | 0.138% | schematic | met |
 | `fc_trim_fast_8p0` | cut-off error after the self-trim, 8.0 MHz selected, worst untrimmed point | -3 to 3% | 0.372% |  | 0.372% | schematic | met |
 | `fc_trim_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.0572% | 0.233% | 0.233% | schematic | met |
 | `fc_trim_fast_8p5` | cut-off error after the self-trim, 8.5 MHz selected, worst untrimmed point | -3 to 3% | 0.494% |  | 0.494% | schematic | met |
@@ -291,12 +292,12 @@ load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved b
 | `trim_step_max` | largest step of the trim code, in % of the node | at most 0.8% | 0.552% | 0.552% | 0.555% | schematic | met |
 | `trim_step_max_fast` | largest step of the trim code, in % of the node | at most 0.8% | 0.548% |  | 0.548% | schematic | met |
 | `testmode_load_7p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 7.5 MHz selected | -3 to 3% | -0.253% | -0.115% | 0.358% | schematic | met |
-| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.372% | -0.154% | 0.372% | schematic | met |
-| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.590% | -0.372% | 0.194% | schematic | met |
+| `testmode_load_8p0` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.0 MHz selected | -3 to 3% | -0.372% | -0.152% | 0.370% | schematic | met |
+| `testmode_load_8p5` | test-mode estimate against the measured cut-off at 0.9 and 1.1 pF load, 8.5 MHz selected | -3 to 3% | -0.589% | -0.373% | 0.200% | schematic | met |
 | `fc_mismatch_7p5` | cut-off error with mismatch, 7.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
 | `fc_typ_mismatch_7p5` | cut-off error with mismatch at typical process, 7.5 MHz selected, every sample | -6 to 6% | -3.47% | -2.78% | -2.09% | schematic | met |
-| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.78% | 17.7% | schematic | met |
-| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.49% | -2.78% | -2.08% | schematic | met |
+| `fc_mismatch_8p0` | cut-off error with mismatch, 8.0 MHz selected, every sample | -20 to 20% | -18.9% | -2.77% | 17.7% | schematic | met |
+| `fc_typ_mismatch_8p0` | cut-off error with mismatch at typical process, 8.0 MHz selected, every sample | -6 to 6% | -3.49% | -2.77% | -2.08% | schematic | met |
 | `fc_mismatch_8p5` | cut-off error with mismatch, 8.5 MHz selected, every sample | -20 to 20% | -18.9% | -2.82% | 17.7% | schematic | met |
 | `fc_typ_mismatch_8p5` | cut-off error with mismatch at typical process, 8.5 MHz selected, every sample | -6 to 6% | -3.49% | -2.82% | -2.08% | schematic | met |
 | `fc_cm_offset_7p5` | cut-off error with the input common mode 100 mV off vcm, 7.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
@@ -312,7 +313,7 @@ load's ends) and the amplitude by 0.65 mV. The slow point's 8.0 MHz trim moved b
 | `fc_load_8p5` | cut-off error at 0.9 and 1.1 pF load, 8.5 MHz selected | -20 to 20% | -17.9% | -2.27% | 17.7% | schematic | met |
 | `fc_typ_load_8p5` | cut-off error at 0.9 and 1.1 pF load at typical process, 8.5 MHz selected | -6 to 6% | -2.42% | -2.27% | -2.12% | schematic | met |
 
-The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (CI run of 23c21c9).
+The table is written by `scripts/characteristics.py` from spec/values.csv and report.json of one sign-off run (local run of 9ba3826).
 The last column is signoff's verdict on the row, and a row that stands in signoff/pending says so.
 signoff writes no value for a row where some point gave no figure, so such a row reads "none written".
 Minimum and maximum are over every point of the row. Typical is the row's point at tt,
@@ -323,20 +324,23 @@ layout where every cell ran from its extracted layout.
 <!-- characteristics: end -->
 
 The tightest margins of this run, with the limit: cut-off at every corner 1.98 points (-18.02%,
-slow, 85 C, 3.0 V), with mismatch 1.08 points (-18.92%, slow sample 1), at tt 3.36 points
-(-2.64%, 85 C, 3.0 V) and with tt mismatch 2.51 points (-3.49%, sample 1); attenuation 5.6 dB;
-HD3 18.6 dB (-58.6 dBc) and with mismatch 17.5 dB; test-mode error 2.37 points (-0.63%);
-amplitude 190 mV above its limit; noise 247 uVrms; power 2.3 mW (20.7 mW at tt, 85 C, 3.6 V);
-settling of the rail 40 us; phase margin 19 deg (64.2 deg at fast, -40 C, 3.0 V); common-mode
-settling 412 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.51 points
-(+0.49%, fast, 8.5 MHz); hold slack 0.12 ns.
+slow, 85 C, 3.0 V), with mismatch 1.09 points (-18.91%, slow sample 1), at tt 3.38 points
+(-2.62%, 85 C, 3.0 V) and with tt mismatch 2.51 points (-3.49%, sample 1); attenuation 5.6 dB;
+HD3 19.9 dB (-59.9 dBc) and with mismatch 19.0 dB; test-mode error 2.37 points (-0.63%);
+amplitude 191 mV above its limit; noise 247 uVrms; power 2.1 mW (20.9 mW at tt, 85 C, 3.6 V);
+settling of the rail 40 us; phase margin 14.7 deg (59.7 deg at fast, -40 C, 3.6 V, where the
+loop crosses unity at 10.5 MHz with a gain margin of 6.6 dB, the least of the run); common-mode
+settling 411 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.51 points
+(+0.49%, fast, 8.5 MHz); hold slack 0.12 ns. With the five fixed-seed mismatch samples at fast,
+-40 C, 3.6 V (`signoff sim signoff/aaf.toml stab --samples 5` of 9ba3826) the phase margin reads
+58.9 to 60.8 deg and the gain margin 6.3 to 7.1 dB.
 
 The untrimmed cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.6%
 over the corners, and -18.2% to +17.9% at the crossings (below). The nodes are sized to put the
 typical about 2.3% low, which balances the two crossings; the slow corner and the crossing of ff
 transistors with slow passives then leave about 2 points for mismatch, where 3 sigma of the
 cut-off is about 2.5 to 2.7 points. The five fixed-seed samples of each corner stay inside 20%, by
-1.08 points at the worst, and at the crossings by 0.75 points. This stands in the
+1.09 points at the worst, and at the crossings by 0.76 points. This stands in the
 pending list as fc_corner_margin. The self-trim takes every band within 0.5% at the three trim
 bench points of this run.
 
@@ -349,22 +353,23 @@ The plot is written by `scripts/plot_testmode.py` (`make datasheet`) from the tm
 sign-off run, with the estimate taken as f_osc x 1.9374.
 
 Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.1 pF. At its ends,
-0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.43 to -2.12% over the three bands,
+0.9 and 1.1 pF, the cut-off error at tt, 3.3 V, 27 C reads -2.42 to -2.12% over the three bands,
 and the test-mode error at every corner -0.59 to +0.37%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
-fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch`, schematic) give
+fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch` of 9ba3826, schematic) give
 a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
-1.4 percentage points (-3.49 to -2.08%), at slow down to -18.92% and at fast up to +17.71%.
+1.4 percentage points (-3.49 to -2.08%), at slow down to -18.91% and at fast up to +17.71%.
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
 85 C, are recorded with every figure in "Crossings of transistor and passive corners" (`make
-crossings` of 23c21c9, schematic with the gyrator extracted, not part of CI). The cut-off reads
+crossings` of 9ba3826, schematic with the gyrator extracted, not part of CI). The cut-off reads
 +17.79 to +17.94% with ss transistors and fast passives and -18.22 to -18.00% with ff transistors
-and slow passives, and with the five mismatch samples +16.41 to +18.31% and -19.25 to -17.67%,
-inside 20% by 0.75 percentage points at the worst (ff with slow passives, -40 C, 3.6 V, sample 1).
-Every run there gave a figure. The test-mode error there is -0.76 to +0.41%, and the amplitude
-236 to 314 mV.
+and slow passives, and with the five mismatch samples +16.42 to +18.31% and -19.24 to -17.67%,
+inside 20% by 0.76 percentage points at the worst (ff with slow passives, -40 C, 3.6 V, sample 1).
+Every run there gave a figure. The test-mode error there is -0.76 to +0.42%, the amplitude
+236 to 314 mV, the tuning loop's phase margin 64.2 to 78.0 deg and its gain margin 5.5 to
+15.9 dB (the least at ff with slow passives, -40 C, 3.6 V).
 
 ![Frequency response of the three bands](response.png)
 
@@ -403,7 +408,7 @@ vcm through gcm.
 
 The model bench (`model` in signoff/aaf.toml, benches/model.py) runs the block deck, the model's
 .ac and the whole filter's .ac at the same corner in every run, and compares their cut-offs.
-In the CI run of 23c21c9 the model's cut-off lies -0.66 to -0.19% from the transistors' over
+In the local sign-off run of 9ba3826 the model's cut-off lies -0.66 to -0.19% from the transistors' over
 every corner, supply, temperature and band, always low. The same bench at
 the crossings of transistor and passive corners (`signoff sim crossings/aaf-crossings.toml model`
 at both crossings, 3.0 and 3.6 V, -40 and 85 C, on the circuit of cc5b8ae) gave -0.58 to -0.24%.
@@ -442,7 +447,7 @@ errors of -22, -10, 0, +10 and +22% in differing orders (every band within 0.4% 
 ends, an oscillator that never starts, rst_n low and test raised during a trim, cal during test
 mode and a change of bw after a trim. The reset test powers up copies with the clock low, high or
 unknown, test low or high and rst_n low, and fails on any unknown output, code and trimmed among
-them. Both run on the RTL and on the synthesised gate netlist, and in the CI run of 23c21c9 they counted no
+them. Both run on the RTL and on the synthesised gate netlist, and in the local sign-off run of 9ba3826 they counted no
 failure.
 
 The stock flow (flow/README.md) times the block at 50 MHz with a 5% derate at the slow (1.08 V,
@@ -460,7 +465,7 @@ flow's hold repair to a 0.1 ns margin.
 | trim_search_sign | the trim's search keeps a trial bit on the wrong side of its count limit | row logic_bench |
 | gyrator_missing_via | one via missing in one gyrator unit | LVS of signoff/gyrator.toml |
 
-All five were caught in the CI run of 23c21c9.
+All five were caught in the local sign-off run of 9ba3826 and `signoff run signoff/gyrator.toml` of the same commit.
 
 ## Open items
 
@@ -468,14 +473,15 @@ These stand in `signoff/pending` with their reasons and attempts:
 
 - fc_corner_margin: untrimmed, the corners and crossings leave about 2 points of the 20% for
   mismatch, where 3 sigma is about 2.7 points; the five fixed-seed samples of every corner stay
-  inside 20%, by 1.08 points at the worst (CI run of 23c21c9), and by 0.75 points at the
-  crossings (`make crossings` of 23c21c9). The self-trim takes the cut-off within 3%, and the
+  inside 20%, by 1.09 points at the worst (local sign-off run of 9ba3826), and by 0.76 points at the
+  crossings (`make crossings` of 9ba3826). The self-trim takes the cut-off within 3%, and the
   untrimmed rows are judged at the reset code.
 - trim_record: `make trim` of 6bfbb34 ran whole, and two of its five mismatch samples gave no
-  figure (above); it was not run whole again with the trim-mode deck with which copies of three
-  of its four stopped transients ran through.
+  figure (above); it was not run whole again with the present trim-mode deck.
 - power_down: the power-down mode is not built yet, nor the power-down part of design review case
   20.
+- ci_time: the whole of CI is meant to run within 30 minutes on 8 cores; the clean-clone CI run
+  of 0f25ce9 took 3502 s.
 
 Not in the pending list, because no row judges it: the model's HD3 reads about 12 dB above the
 transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'").

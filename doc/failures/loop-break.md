@@ -5,8 +5,10 @@ through a 1 GF capacitor. At tt and 85 C the operating point then failed to conv
 back to a transient solve in which the choke is far from a short, and the loop read -127 dB with no
 unity-gain crossing.
 
-Fix: the loop is now opened by a series voltage source between the amplifier output and the pass
-gate, which leaves the operating point exactly as it is in the product. The pass gate's impedance is
-far above the amplifier's output impedance up to past the crossover, so -v(amp)/v(gate) is the loop
-gain there. A block-level comparison with Middlebrook's method reads about 4 degrees lower margin, which
-is well inside the row's 45 degrees.
+Fix: the loop is opened by a series voltage source between the amplifier output and the pass gate,
+which leaves the operating point exactly as it is in the product. The amplifier's output
+impedance is not far below the pass gate's there (a sixth to a fifth of it at the crossover in the
+local sign-off run of 9ba3826, and half of it at 10 MHz with the earlier tuning amplifier), so the
+voltage injection alone is not the loop gain. The bench injects a current at the same break in a
+second run and combines the two (Middlebrook's double injection), as the failure note "Tuning-loop
+margin read high" describes.
