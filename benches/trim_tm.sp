@@ -31,7 +31,7 @@ option abstol=1e-10 trtol=1
 stop when time > 450n
 resume
 delete all
-option reltol=1e-3 chgtol=3e-14 trtol=1
+option reltol=1e-3 chgtol=3e-14
 
 stop when time > 2.5u
 resume

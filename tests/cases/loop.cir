@@ -3,6 +3,8 @@
 * driver: 1 mS into 1 MOhm || 15.915 pF (pole 10 kHz), inverted, 10 kOhm out
 * load: 100 kOhm || 2 pF
 * T = A Zl / (Zs + Zl), A = 1000 / (1 + s/(2 pi 10 kHz)), Zs = 10 kOhm, Zl = 100 kOhm || 2 pF
+* ngspice -b loop.cir, run in this folder, writes loop_voltage.txt and loop_current.txt, which
+* are committed as it wrote them and read by tests/test_loop.py
 g1 0 a gate 0 1m
 r1 a 0 1meg
 c1 a 0 15.915p

@@ -47,11 +47,12 @@ SIGNOFF PASS, with every row met at every point and every mismatch sample, all f
 planted faults caught, and `signoff run signoff/gyrator.toml` at SIGNOFF PASS with the fifth. The
 untrimmed rows are taken at the trim's reset code, and the fc_trim rows after a trim at each
 corner's worst untrimmed point. On that machine the specification's runs took 3571 s and the
-faults 550 s; the clean-clone CI run of 0f25ce9 on record took 3502 s in all, well over the 30
-minutes aimed at, where that of 23c21c9 took 1692 s on another machine. `signoff/pending` holds
-the margin that the corners leave for mismatch, the two mismatch samples of `make trim` that gave
-no figure, the power-down mode that is not built yet, and CI's time. The datasheet gives the conditions, the margins and the records that are
-not part of CI.
+faults 550 s. The clean-clone CI run of c6be8f8, the same circuit, ended in SIGNOFF
+PASS on both configurations and took 3354 s in all, well over the 30 minutes aimed at (that of
+23c21c9 took 1692 s). `signoff/pending` holds the margin that the corners leave for mismatch, the
+two mismatch samples of `make trim` that gave no figure, the power-down mode, the drawn capacitor
+bank and the drawn resistor cell, which are not built yet, and CI's time. The datasheet gives the
+conditions, the margins and the records that are not part of CI.
 
 <!-- characteristics: begin -->
 

@@ -203,7 +203,8 @@ clock edges in the sequencer's first 450 ns (failure note "Test-mode run stops o
 with kit buffers on the logic pins"). Those stops were the convergence test failing at its floors
 on the clock net held at ground; the trim-mode deck now settles currents to 100 pA after its
 operating point, with which copies of three of the four stopped transients ran through their
-first 450 ns, and takes the truncation-error factor at 1 there too, as the tm bench does. `make trim` was not run whole again with that deck, and the pending list says so.
+first 450 ns, and takes the truncation-error factor at 1 there too, as the tm bench does. `make
+trim` was not run whole again with that deck, and the pending list says so.
 
 The error left after a trim is half a code step over the node scale (at most 0.36% in the 7.5 MHz
 band at the lowest scale), one count in about 1,200 (0.08%), the clock's 0.1%, and the test-mode
@@ -332,8 +333,8 @@ settling of the rail 40 us; phase margin 14.7 deg (59.7 deg at fast, -40 C, 3.6 
 loop crosses unity at 10.5 MHz with a gain margin of 6.6 dB, the least of the run); common-mode
 settling 411 ns; drift 4.65 points; the model 2.34 points (-0.66%); trimmed cut-off 2.51 points
 (+0.49%, fast, 8.5 MHz); hold slack 0.12 ns. With the five fixed-seed mismatch samples at fast,
--40 C, 3.6 V (`signoff sim signoff/aaf.toml stab --samples 5` of 9ba3826) the phase margin reads
-58.9 to 60.8 deg and the gain margin 6.3 to 7.1 dB.
+-40 C, 3.6 V (`signoff sim signoff/aaf.toml stab --samples 5` of 9ba3826, schematic with the
+gyrator extracted) the phase margin reads 58.9 to 60.8 deg and the gain margin 6.3 to 7.1 dB.
 
 The untrimmed cut-off's spread is the resistor's and the MIM's corners together: -18.0% to +17.6%
 over the corners, and -18.2% to +17.9% at the crossings (below). The nodes are sized to put the
@@ -357,8 +358,8 @@ Output load. The next stage is padded to 1 pF per side, with a tolerance of ±0.
 and the test-mode error at every corner -0.59 to +0.37%.
 
 Mismatch. The replica has four unit inverters on each side and a probe current of ten units. 30
-fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch` of 9ba3826, schematic) give
-a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
+fixed-seed samples of the tuning loop's block bench at tt (`make tuning-mismatch` of 9ba3826,
+schematic) give a sigma of the gm that the loop sets of 0.82% of its mean. The five ac samples at tt spread over
 1.4 percentage points (-3.49 to -2.08%), at slow down to -18.91% and at fast up to +17.71%.
 
 Crossings. Slow transistors with fast passives and the reverse, at 3.0 and 3.6 V and at -40 and
@@ -481,7 +482,9 @@ These stand in `signoff/pending` with their reasons and attempts:
 - power_down: the power-down mode is not built yet, nor the power-down part of design review case
   20.
 - ci_time: the whole of CI is meant to run within 30 minutes on 8 cores; the clean-clone CI run
-  of 0f25ce9 took 3502 s.
+  of c6be8f8 took 3354 s.
+- capbank_drawn and resistor_cell: the capacitor bank and the resistor cell of R_B and R_ref are
+  not drawn yet, nor are design review cases 25 and 27 covered; both run from their schematics.
 
 Not in the pending list, because no row judges it: the model's HD3 reads about 12 dB above the
 transistors' (failure note "Model's HD3 reads about 12 dB above the transistors'").

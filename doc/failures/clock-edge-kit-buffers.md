@@ -78,7 +78,6 @@ clean-clone CI run of 23c21c9 ran through; make trim's trim_tm deck keeps the co
 operating point, with which copies of three of the four transients that had stopped ran through
 their first 450 ns. `make trim` was not run whole again with it.
 
-
 With the tuning amplifier's stronger second stage (failure note "Tuning-loop margin read high",
 which lists the stops and the settings tried), the tm run stopped again on the clock's falling
 edge at 125.9 ns at three slow points. Both decks now also take the truncation-error factor at 1
