@@ -43,19 +43,14 @@ ac dec 100 100k 40meg
 wrdata tm_ac_8p0.txt vdb(outp,outn)
 
 * One transient and one operating point for the three bands. From the first step after the
-* operating point the truncation-error factor is 1 in place of 7 and currents settle to 100 pA in
-* place of 1 pA. The sequencer runs at the configuration's reltol of 1e-4 up to 450 ns, past the
-* clock's last edge, because looser ones miss or add clock edges in the flops at fast, 85 C. The
-* oscillation then runs at reltol 1e-3 and a charge tolerance of 30 fC, at a third of the cost.
-* The factor of 1 shrinks the steps where the test buffer's squarer flips: with 7, and the
-* squarer's earlier, stronger stages, the run took 5 ns steps up to a flip and stopped there at
-* four of the 18 points; with 1, at two; with 1 and the present squarer, at none. The clock's and
-* the test pin's edges hold the clock net and the flops' gates within a millivolt of ground, where
-* runs stopped on an edge with the factor of 7 in the sequencer at a current floor of 1 pA,
-* 100 pA or 1 nA, and with 1 nA and a 1 mV node floor, each time at other points and with no
-* node or current running away; with the factor of 1 and 100 pA none stopped (failure notes
-* "Test-mode run stops on a clock edge with kit buffers on the logic pins" and "Tuning-loop
-* margin read high").
+* operating point currents settle to 100 pA in place of 1 pA and the truncation-error factor is 1
+* in place of 7, so that the steps shrink into the clock's and the test pin's edges, which hold the
+* clock net and the flops' gates within a millivolt of ground, and into the flips of the test
+* buffer's squarer; with 7 the run stopped on those edges and flips (failure notes "Test-mode run
+* stops on a clock edge with kit buffers on the logic pins" and "Tuning-loop margin read high").
+* The sequencer runs at the configuration's reltol of 1e-4 up to 450 ns, past the clock's last
+* edge, because looser ones miss or add clock edges in the flops at fast, 85 C. The oscillation
+* then runs at reltol 1e-3 and a charge tolerance of 30 fC, at a third of the cost.
 stop when time > 0
 run
 delete all

@@ -39,20 +39,21 @@ tout. The self-trim runs the same oscillator with test low and counts it through
 
 The figures come from the schematic with the gyrator core extracted: the two gyrators (L3 and L5)
 from their drawn layout, every other analog block at transistor level with estimated wire loads,
-and the control logic's sequencer as its synthesised standard-cell netlist at transistor level,
-its pins and the trim logic's outputs (held at the reset code) driven by kit buffers. The model rows compare the Verilog-A model's cut-off with those
-transistors, and the logic rows come from the logic's testbench and its stock OpenROAD flow. The
-table below is from `signoff run signoff/aaf.toml` of 9ba3826, run whole on an 8-core machine:
-SIGNOFF PASS, with every row met at every point and every mismatch sample, all four of its
-planted faults caught, and `signoff run signoff/gyrator.toml` at SIGNOFF PASS with the fifth. The
-untrimmed rows are taken at the trim's reset code, and the fc_trim rows after a trim at each
-corner's worst untrimmed point. On that machine the specification's runs took 3571 s and the
-faults 550 s. The clean-clone CI run of c6be8f8, the same circuit, ended in SIGNOFF
-PASS on both configurations and took 3354 s in all, well over the 30 minutes aimed at (that of
-23c21c9 took 1692 s). `signoff/pending` holds the margin that the corners leave for mismatch, the
-two mismatch samples of `make trim` that gave no figure, the power-down mode, the drawn capacitor
-bank and the drawn resistor cell, which are not built yet, and CI's time. The datasheet gives the
-conditions, the margins and the records that are not part of CI.
+and the control logic's sequencer as its synthesised standard-cell netlist at transistor level, its
+pins and the trim logic's outputs (held at the reset code) driven by kit buffers. The model rows
+compare the Verilog-A model's cut-off with those transistors, and the logic rows come from the
+logic's testbench and its stock OpenROAD flow. The table below is from `signoff run
+signoff/aaf.toml` of 9ba3826, run whole on an 8-core machine: SIGNOFF PASS, with every row met at
+every point and every mismatch sample, all four of its planted faults caught, and `signoff run
+signoff/gyrator.toml` at SIGNOFF PASS with the fifth. The untrimmed rows are taken at the trim's
+reset code, and the fc_trim rows after a trim at each corner's worst untrimmed point. On that
+machine the specification's runs took 3571 s and the faults 550 s. The clean-clone CI runs of
+c6be8f8 and 44b9083, the same circuit, ended in SIGNOFF PASS on both configurations and took 3354 s
+and 2581 s in all, over the 30 minutes aimed at (that of 23c21c9 took 1692 s). `signoff/pending`
+holds the margin that the corners leave for mismatch, the two mismatch samples of `make trim` that
+gave no figure, the power-down mode, the drawn capacitor bank and the drawn resistor cell, which
+are not built yet, and CI's time. The datasheet gives the conditions, the margins and the records
+that are not part of CI.
 
 <!-- characteristics: begin -->
 

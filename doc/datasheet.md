@@ -482,7 +482,7 @@ These stand in `signoff/pending` with their reasons and attempts:
 - power_down: the power-down mode is not built yet, nor the power-down part of design review case
   20.
 - ci_time: the whole of CI is meant to run within 30 minutes on 8 cores; the clean-clone CI run
-  of c6be8f8 took 3354 s.
+  of 44b9083 took 2581 s, and that of c6be8f8, the same circuit, 3354 s.
 - capbank_drawn and resistor_cell: the capacitor bank and the resistor cell of R_B and R_ref are
   not drawn yet, nor are design review cases 25 and 27 covered; both run from their schematics.
 

@@ -75,13 +75,14 @@ four transistors saved, stopped at 125.858 ns as the run did. There xbuftest.net
 held by the buffer's input NMOS (XN0) at 3.29 pA with its PMOS (XP0) off at 17.5 fA; the output
 PMOS (XP1) carries 3.40 nA into the test pin. Over the last six accepted points (5 ns) these moved
 by under 0.2%, and no other saved node by more than 7.5 mV (a flop's inner node and the tuning
-amplifier's first stage), save the clock buffer's input and inner node: the clock's falling edge
-at 125 ns had taken clk_in from 1.0 to 0.62 V, with steps of 0.15 to 0.40 ns. The currents of the
+amplifier's first stage), save the clock buffer's input and inner node: the clock's falling edge at
+125 ns had taken clk_in from 1.0 to 0.62 V, with steps of 0.15 to 0.40 ns. The currents of the
 input sources fell smoothly from 38 to 11 nA and that of vddd rose from 0.40 to 0.85 uA. So the
-named node is a static node of the kit buffer on the test pin, and no device's current diverges. The startup stop was checked the same way (the
-currents of the amplifier, the replica and vcmref, above). Each stop is the convergence test at
-its floors, moved to another point by any small change of the circuit, as in the failure note on
-clock-edge stops, and the fix is the solver setting below.
+named node is a static node of the kit buffer on the test pin, and no device's current diverges.
+The startup stop was checked the same way (the currents of the amplifier, the replica and vcmref,
+above). Each stop is the convergence test at its floors, moved to another point by any small change
+of the circuit, as in the failure note on clock-edge stops, and the fix is the solver setting
+below.
 
 Fix: second stage at 60 uA (MP4 60u, MN3 48u, 12 times MN2 so that there is no systematic offset),
 RZ 4.5 k, the input pair's wells on vdd (which also keeps the pair from conducting backwards while
@@ -94,5 +95,5 @@ mismatch samples at fast, -40 C, 3.6 V read 58.9 to 60.8 deg. HD3 reads -59.9 dB
 point, -59.0 dBc with mismatch; the slow corner's worst mismatch sample reads -18.91% (was
 -18.92%), and every other row holds where it held. At the crossings (`make crossings` of 9ba3826)
 the phase margin reads 64.2 to 78.0 deg, the gain margin 5.5 dB at the least, and the worst
-mismatch sample -19.24% (was -19.25%). The clean-clone CI run of c6be8f8 ended in SIGNOFF PASS
-with no run stopped.
+mismatch sample -19.24% (was -19.25%). The clean-clone CI runs of c6be8f8 and 44b9083 ended in
+SIGNOFF PASS with no run stopped.
